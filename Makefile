@@ -33,15 +33,45 @@ $(BUILD)/stim/pattern_fast.json: benches/stimulus.py
 test: all
 	python3 -m pytest -q tests
 
+.PHONY: layout layout-png
+
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core_schematic.spice
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+		>$(BUILD)/layout/magic.log 2>&1 </dev/null
+	@grep -q 'Error' $(BUILD)/layout/magic.log && { grep 'Error' $(BUILD)/layout/magic.log; exit 1; } || true
+
+# The core's schematic for LVS is spice/core.sp without its estimated wire capacitors
+$(BUILD)/layout/core_schematic.spice: spice/core.sp
+	@mkdir -p $(BUILD)/layout
+	grep -vi '^c' $< >$@
+
+layout-png: doc/core.png
+
+doc/core.png: $(BUILD)/layout/core.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py $< $@
+
 # Every configuration in signoff/, whole; the verdict is the last line of each run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all
+# A whole-macro run holds about 2.9 GB, so memory bounds the runs at a time as well as cores
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 3400000)}' /proc/meminfo); \
+	[ "$$m" -lt "$$n" ] && n=$$m; [ "$$n" -lt 1 ] && n=1; echo $$n)
+
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log || status=1; \
+	  signoff run -j $(JOBS) $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log || status=1; \
 	  tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Shortest benches at the slow-cold and fast-hot crossings, outside CI
+.PHONY: crossings
+
+crossings: all layout
+	python3 benches/crossings.py doc/crossings.rst
 
 check: test signoff
 

@@ -145,12 +145,12 @@ def access_time(waves, access):
 
 
 def replica_delay(waves, access):
-    """RRWLA rising to RBLREP falling, both through half the supply."""
+    """RRWL rising to RBLREP falling, both through half the supply."""
     time = waves["time"]
     start, stop = access["clk"], access["clk"] + access["period"]
     window = (time >= start) & (time <= stop)
     half = value_at(waves, "v(vdd)", access["clk"]) / 2
-    up = [t for t, d in crossings(time[window], column(waves, "v(xdut.rrwla)")[window], half) if d > 0]
+    up = [t for t, d in crossings(time[window], column(waves, "v(xdut.rrwl)")[window], half) if d > 0]
     down = [t for t, d in crossings(time[window], column(waves, "v(xdut.rblrep)")[window], half) if d < 0]
     if not up or not down or down[0] < up[0]:
         raise ReadoutError("no replica discharge in the access at %.3g s" % access["clk"])
@@ -166,14 +166,32 @@ def pattern_figures(waves, meta):
     }
 
 
+def wordline_skew(waves, access):
+    """Selected read word line rising through half the supply, less RRWL doing the same."""
+    time = waves["time"]
+    start, stop = access["clk"], access["clk"] + access["period"]
+    window = (time >= start) & (time <= stop)
+    half = value_at(waves, "v(vdd)", access["clk"]) / 2
+    rises = {}
+    for name in ("v(xdut.rwl%d)" % access["address"], "v(xdut.rrwl)"):
+        up = [t for t, d in crossings(time[window], column(waves, name)[window], half) if d > 0]
+        if not up:
+            raise ReadoutError("%s does not rise in the read at %.3g s" % (name, access["clk"]))
+        rises[name] = up[0]
+    return rises["v(xdut.rwl%d)" % access["address"]] - rises["v(xdut.rrwl)"]
+
+
 def access_figures(waves, meta):
     reads = [a for a in meta["accesses"] if a["kind"] == "r"]
-    # the first read leaves Q from an unknown state, so it is not timed
     own_mode = [a for a in reads if a["mode"] == reads[0]["mode"]]
-    times = [access_time(waves, a) for a in own_mode[1:]]
+    # without a held Q word the first read leaves Q from an unknown state, so it is not timed
+    timed = own_mode if meta.get("q_start") is not None else own_mode[1:]
+    times = [access_time(waves, a) for a in timed]
     if len(times) < 2:
         raise ReadoutError("fewer than two timed reads")
     figures = {"tac_ns": max(times) * 1e9}
+    skews = [wordline_skew(waves, a) for a in own_mode]
+    figures["wl_skew_ps"] = max(abs(skew) for skew in skews) * 1e12
     other = [a for a in reads if a["mode"] != reads[0]["mode"]]
     if other:
         lv = np.mean([replica_delay(waves, a) for a in own_mode])

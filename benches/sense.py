@@ -21,10 +21,12 @@ OFFSET_SPAN = 0.064
 OFFSET_STEPS = 6
 
 READ_WAVES = ["v(sae)", "v(rbl0)", "v(xd0.xsa.sp)", "v(xd0.xsa.sn)", "v(xd1.xsa.sp)",
-              "v(xd1.xsa.sn)", "v(q0)", "v(q1)", "v(vt)"]
+              "v(xd1.xsa.sn)", "v(q0)", "v(q1)", "v(vt)", "v(rwl0)", "v(rrwl)", "v(rbl1)",
+              "v(rblref)"]
+LOW_VOLTAGE_BELOW = 1.56  # supplies under this read in low-voltage mode, as the MCU runs them
 OFFSET_WAVES = ["v(osp)", "v(osn)"]
 
-ARRAY_WIRE = "6f"        # array share of each read bitline's wire, as in the core
+ARRAY_WIRE = "4f"        # bitline run through the edge dummy row, as in the core
 
 
 def cell_rows(column):
@@ -43,7 +45,7 @@ def cell_states(column, stored, vdd):
     return lines
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, low_voltage):
     # Column 0 reads a 0 while its other rows store 1 and never help it.
     # Column 1 reads a 1 while its other rows store 0 and leak.
     stored = {0: [0] + [1] * (ROWS - 1), 1: [1] + [0] * (ROWS - 1)}
@@ -52,8 +54,11 @@ def deck(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/column.sp",
+        f".include {ROOT}/spice/decoder.sp",
         f".include {ROOT}/spice/timing.sp",
         f".param vsup={vdd}",
+        "* KLU finds the operating point without gmin stepping, which took most of each run.",
+        ".option klu",
         "",
         "* SUPPLIES",
         "vvdd VDD 0 {vsup}",
@@ -72,20 +77,27 @@ def deck(header, netlist, vdd):
         ".model actreg d_dff(clk_delay=1p set_delay=1p reset_delay=149p rise_delay=1p fall_delay=1p ic=0)",
         f".model level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
         "xactbuf ACTX 0 0 VDD VDD ACT sky130_fd_sc_hd__buf_2",
-        "xrdbuf VDD 0 0 VDD VDD RD sky130_fd_sc_hd__buf_2",
+        "* RD rises with ACT, as after a write, and stays up.",
+        "ard high clkd NULL NULL rdd NULL rdreg",
+        ".model rdreg d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
+        "adacrd [rdd] [RDX] level",
+        "xrdbuf RDX 0 0 VDD VDD RD sky130_fd_sc_hd__buf_2",
+        f"xlvbuf {'VDD' if low_voltage else '0'} 0 0 VDD VDD LV sky130_fd_sc_hd__buf_2",
         "",
         "* WORD LINES",
-        "* Two stages before each driver stand in for the decoder, so that the",
-        "* precharge is off before any word line rises.",
-        "xrwl1 ACT 0 0 VDD VDD RWLA sky130_fd_sc_hd__buf_1",
-        "xrwl2 RWLA 0 0 VDD VDD RWLB sky130_fd_sc_hd__inv_2",
-        "xrwl3 RWLB 0 0 VDD VDD RWL0 sky130_fd_sc_hd__inv_4",
-        "crwl0 RWL0 0 28f        $ 9 fF of wire and the other 14 columns' read gates",
-        "xrep1 ACT 0 0 VDD VDD RREPA sky130_fd_sc_hd__buf_1",
-        "xrep2 RREPA 0 0 VDD VDD RREPB sky130_fd_sc_hd__inv_2",
-        "xrep3 RREPB 0 0 VDD VDD RRWLA sky130_fd_sc_hd__inv_4",
-        "xrep4 VDD 0 0 VDD VDD RRWLB sky130_fd_sc_hd__inv_4",
-        "crrwla RRWLA 0 27f      $ the rest of a row's 17 read gates, as in the core",
+        "* The macro's own decoder, with address 0 held, drives RWL0 and the replica",
+        "* word lines. RWL0 also carries the other fourteen columns' cells, all",
+        "* storing 0, the word that loads it most, with their read bitlines held at VDDA.",
+        "xdec 0 0 0 0 ACT RD 0 LV SAE TRIP",
+        "+ " + " ".join(f"RWL{row}" for row in range(ROWS)),
+        "+ " + " ".join(f"WWL{row}" for row in range(ROWS)),
+        "+ RRWL REPEN VDD 0 decoder",
+    ]
+    for index in range(OTHER_AMPS):
+        lines.append(f"xo{index} 0 RWL0 WBLO WBLBO VDDA VDDA 0 bitcell8t")
+    lines.append("vwblo WBLO 0 0")
+    lines.append("vwblbo WBLBO 0 {vsup}")
+    lines += [
         "",
         "* DATA COLUMNS",
     ]
@@ -99,20 +111,21 @@ def deck(header, netlist, vdd):
     for row in range(ROWS):
         word_line = "RWL0" if row == SELECTED_ROW else "0"
         lines.append(f"xref{row} {word_line} RBLREF VDDA 0 refcell")
-    lines.append(f"carrayref RBLREF 0 {ARRAY_WIRE}")
+    lines.append("carrayref RBLREF 0 2f")
     lines += ["", "* OTHER AMP INPUTS ON RBLREF"]
     for index in range(OTHER_AMPS):
         lines.append(f"xamp{index} VDDA RBLREF SAE SAEB{index} OUTP{index} OUTN{index} VDD 0 senseamp")
         lines.append(f"xload{index} VDDA SAE SAEB{index} VDD 0 sampload")
     lines += ["", "* REPLICA COLUMN"]
     for row in range(ROWS):
-        word_line = "RRWLA" if row < 2 else "RRWLB" if row < 4 else "0"
-        lines.append(f"xrep{row} {word_line} RBLREP VDDA 0 replcell")
+        word_line = "RRWL" if row < 10 else "0"
+        driver = "REPEN" if 2 <= row < 10 else "VDDA"
+        lines.append(f"xrep{row} {word_line} {driver} RBLREP VDDA 0 replcell")
     lines.append(f"carrayrep RBLREP 0 {ARRAY_WIRE}")
     lines += [
         "",
         "* TIMING",
-        "xt RBLREP RBLREF ACT RD SAE DONE PCG VDD VDDA 0 timing",
+        "xt RBLREP RBLREF ACT RD SAE DONE PCG TRIP VDD VDDA 0 timing",
         "",
         "* THRESHOLD PROBE",
         "* The input pair's threshold is taken as the gate voltage of a device of",
@@ -124,6 +137,8 @@ def deck(header, netlist, vdd):
     ]
     for column in (0, 1):
         lines += cell_states(column, stored[column], vdd)
+    for index in range(OTHER_AMPS):
+        lines.append(f".ic v(xo{index}.q)=0 v(xo{index}.qb)={vdd}")
     for row in range(ROWS):
         lines.append(f".ic v(xref{row}.q)={vdd} v(xref{row}.qb)=0 v(xrep{row}.q)={vdd} v(xrep{row}.qb)=0")
     # each output latch starts on the wrong bit, so a read that never lands shows
@@ -257,11 +272,14 @@ def main():
         spice.command(line)
 
     # READ OF 0 AND 1
-    (folder / "read.sp").write_text(deck(header, netlist, vdd))
+    low_voltage = vdd < LOW_VOLTAGE_BELOW
+    (folder / "read.sp").write_text(deck(header, netlist, vdd, low_voltage))
     spice.command("source read.sp")
     read_run(spice, vdd, folder)
     waves = sense.read_waves(folder / "read.txt", READ_WAVES)
     read = sense.read_figures(waves, vdd)
+    rwl_rise = sense.crossing(waves["time"], waves["v(rwl0)"], vdd / 2, rising=True)
+    lead = rwl_rise - sense.crossing(waves["time"], waves["v(rrwl)"], vdd / 2, rising=True)
     spice.command("remcirc")
 
     # OFFSET AT THE REFERENCE LEVEL
@@ -301,6 +319,11 @@ def main():
     print(f"margin_d1_mv = {margin1:.2f}")
     print(f"rblref_headroom_mv = {read['headroom_mv']:.2f}")
     print(f"swing_mv = {read['swing_mv']:.2f}")
+    print(f"wl_skew_ps = {abs(lead) * 1e12:.1f}")
+    print(f"wl_lead_ps = {lead * 1e12:.1f}")
+    print(f"sae_after_rwl_ps = {(read['sae_rise'] - rwl_rise) * 1e12:.1f}")
+    print(f"differential_d0_mv = {1000 * (read['sampled0'][1] - read['sampled0'][0]):.2f}")
+    print(f"differential_d1_mv = {1000 * (read['sampled1'][0] - read['sampled1'][1]):.2f}")
     if offset is not None:
         print(f"offset_mv = {1000 * offset:.2f}")
 

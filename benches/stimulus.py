@@ -31,21 +31,45 @@ def plan(bench):
         steps += [("r", a, checkerboard(a, True), "lv") for a in range(16)]
     elif bench in ("access_fast", "access_lv"):
         mode = "fast" if bench == "access_fast" else "lv"
-        steps += [("w", 5, 0x0000, mode), ("w", 10, 0xFFFF, mode)]
-        steps += [("r", 5, 0x0000, mode), ("r", 10, 0xFFFF, mode)] * 2
+        steps += [("r", 5, 0x0000, mode), ("r", 10, 0xFFFF, mode)]
         if bench == "access_lv":
             # the same reads in fast mode at this supply, to compare the replica delays
             steps += [("r", 5, 0x0000, "fast"), ("r", 10, 0xFFFF, "fast")]
     elif bench == "energy":
-        # the all-zero word discharges every read bitline, and after an all-one read every Q
-        # output switches too
-        steps += [("w", 6, 0xFFFF, "fast"), ("w", 7, 0x0000, "fast")]
-        steps += [("r", 7, 0x0000, "fast"), ("r", 6, 0xFFFF, "fast"), ("r", 7, 0x0000, "fast")]
+        # every address bit, D pin and Q output changes into the measured read, and the
+        # all-zero word discharges every read bitline
+        steps += [("r", 8, 0xFFFF, "fast"), ("r", 7, 0x0000, "fast")]
     elif bench == "leakage":
-        steps += [("w", a, checkerboard(a), "lv") for a in range(16)]
+        steps += [("w", 15, checkerboard(15), "lv")]
     else:
         raise ValueError("unknown bench %s" % bench)
     return steps
+
+
+def preload(bench):
+    """Words stored and Q held at the start of a bench that does not judge writing them."""
+    if bench in ("access_fast", "access_lv"):
+        return {5: 0x0000, 10: 0xFFFF}, 0xFFFF
+    if bench == "energy":
+        return {8: 0xFFFF, 7: 0x0000}, 0x0000
+    if bench == "leakage":
+        return {a: checkerboard(a) for a in range(16)}, 0x0000
+    return {}, None
+
+
+def initial_conditions(words, q_word):
+    lines = []
+    for address, data in sorted(words.items()):
+        for bit in range(16):
+            high, low = ("{vdd}", "0") if (data >> bit) & 1 else ("0", "{vdd}")
+            cell = "xdut.xcore.xc%d_%d" % (address, bit)
+            lines.append(".ic v(%s.q)=%s v(%s.qb)=%s" % (cell, high, cell, low))
+    if q_word is not None:
+        for bit in range(16):
+            high, low = ("{vdd}", "0") if (q_word >> bit) & 1 else ("0", "{vdd}")
+            latch = "xdut.xcol%d.xlatch" % bit
+            lines.append(".ic v(%s.qi)=%s v(%s.qb)=%s" % (latch, high, latch, low))
+    return lines
 
 
 class Wave:
@@ -97,7 +121,7 @@ def build(bench):
         waves["MODE"].set(setup, int(mode == "lv"), rail)
         for bit in range(4):
             waves["A%d" % bit].set(setup, (address >> bit) & 1, rail)
-        if kind == "w":
+        if kind == "w" or bench == "energy":
             for bit in range(16):
                 waves["D%d" % bit].set(setup, (data >> bit) & 1, rail)
         waves["CLK"].set(t, 1, rail)
@@ -107,7 +131,7 @@ def build(bench):
         t += period
     last = accesses[-1]
     waves["CE"].set(last["clk"] + last["period"] / 2, 0, rail)
-    stop = t + (200e-9 if bench == "leakage" else 5e-9)
+    stop = t + (100e-9 if bench == "leakage" else 5e-9)
     lines = ["* pin stimulus, written by benches/stimulus.py"]
     for pin in PINS:
         lines.append("v%s %s_src 0 %s" % (pin.lower(), pin.lower(), waves[pin].spice()))
@@ -119,9 +143,12 @@ def build(bench):
     if bench == "energy":
         lines.append(".csparam t_cycle0=%.4gn t_cycle1=%.4gn" % (last["clk"] * 1e9, (last["clk"] + last["period"]) * 1e9))
     if bench == "leakage":
-        lines.append(".csparam t_idle0=%.4gn t_idle1=%.4gn" % ((stop - 100e-9) * 1e9, stop * 1e9))
+        lines.append(".csparam t_idle0=%.4gn t_idle1=%.4gn" % ((stop - 50e-9) * 1e9, stop * 1e9))
+    words, q_word = preload(bench)
+    lines += initial_conditions(words, q_word)
     text = "\n".join(lines) + "\n"
-    meta = {"bench": bench, "stop": stop, "edge": EDGE, "ramp": supply, "accesses": accesses}
+    meta = {"bench": bench, "stop": stop, "edge": EDGE, "ramp": supply, "accesses": accesses,
+            "q_start": q_word}
     return text, meta
 
 

@@ -20,14 +20,14 @@ C {lab_pin.sym} 20 -150 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} 20 -120 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 20 -90 0 1 {name=l7 lab=Y}
 C {lab_pin.sym} -20 -120 0 0 {name=l8 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l9 lab=Y}
 C {lab_pin.sym} 220 -120 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 220 -90 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 180 -120 0 0 {name=l12 lab=A}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=M4 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l13 lab=Y}
 C {lab_pin.sym} 420 -120 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 420 -90 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 380 -120 0 0 {name=l16 lab=B}
-T {minimum width} 440 -80 0 0 0.25 0.25 {}
+T {pulls row_en and rden down at the trip} 440 -80 0 0 0.25 0.25 {}

@@ -43,12 +43,12 @@ C {lab_pin.sym} -80 -50 0 1 {name=l21 lab=QI}
 C {lab_pin.sym} -80 -20 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} -80 10 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -120 -20 0 0 {name=l24 lab=QB}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -20 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -20 0 0 {name=M7 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -50 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 120 -20 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 120 10 0 1 {name=l27 lab=NA}
 C {lab_pin.sym} 80 -20 0 0 {name=l28 lab=QB}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -20 0 0 {name=M8 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -20 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -50 0 1 {name=l29 lab=NA}
 C {lab_pin.sym} 320 -20 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 320 10 0 1 {name=l31 lab=QI}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 720 -50 0 1 {name=l37 lab=QB}
 C {lab_pin.sym} 720 -20 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 720 10 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 680 -20 0 0 {name=l40 lab=QI}
-C {sky130_fd_pr/pfet_01v8.sym} -100 120 0 0 {name=M11 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 120 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 90 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} -80 120 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} -80 150 0 1 {name=l43 lab=NB}
 C {lab_pin.sym} -120 120 0 0 {name=l44 lab=QI}
-C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=M12 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=M12 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 90 0 1 {name=l45 lab=NB}
 C {lab_pin.sym} 120 120 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 120 150 0 1 {name=l47 lab=QB}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {core kept for the array pitch and held: word line off, both sides tied} -260 -300 0 0 0.3 0.3 {}
-T {half-width read stack, half the cell read current} 380 -300 0 0 0.3 0.3 {}
+T {four full-width read devices in series, half the cell read current} 380 -300 0 0 0.3 0.3 {}
+T {Each has the bit cell's read width and so its narrow-width threshold shift. The ratio stays at 0.50 to 0.52 over the corners, where a half-width pair gave 0.42 to 0.50.} 380 -270 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -220 0 0 {name=p1 lab=RWL}
 C {iopin.sym} -340 -190 0 0 {name=p2 lab=RBLREF}
 C {iopin.sym} -340 -160 0 0 {name=p3 lab=VDDA}
@@ -40,13 +41,23 @@ C {lab_pin.sym} 220 50 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 220 80 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 220 110 0 1 {name=l23 lab=QB}
 C {lab_pin.sym} 180 80 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -160 0 0 {name=M7 L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -160 0 0 {name=M7 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -190 0 1 {name=l25 lab=RBLREF}
 C {lab_pin.sym} 460 -160 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 460 -130 0 1 {name=l27 lab=RX}
 C {lab_pin.sym} 420 -160 0 0 {name=l28 lab=RWL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -40 0 0 {name=M8 L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -40 0 0 {name=M8 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -70 0 1 {name=l29 lab=RX}
 C {lab_pin.sym} 460 -40 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 460 -10 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 460 -10 0 1 {name=l31 lab=RY}
 C {lab_pin.sym} 420 -40 0 0 {name=l32 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 80 0 0 {name=M9 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 50 0 1 {name=l33 lab=RY}
+C {lab_pin.sym} 460 80 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 460 110 0 1 {name=l35 lab=RZ}
+C {lab_pin.sym} 420 80 0 0 {name=l36 lab=RWL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 200 0 0 {name=M10 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 170 0 1 {name=l37 lab=RZ}
+C {lab_pin.sym} 460 200 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 460 230 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=l40 lab=VDDA}

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {cell read stack with its driver on, so it discharges like a stored 0} 380 -300 0 0 0.3 0.3 {}
+T {cell read stack; with RDRV high it discharges like a stored 0} 380 -300 0 0 0.3 0.3 {}
 T {core kept for the array pitch and held} -260 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -220 0 0 {name=p1 lab=RRWL}
-C {iopin.sym} -340 -190 0 0 {name=p2 lab=RBLREP}
-C {iopin.sym} -340 -160 0 0 {name=p3 lab=VDDA}
-C {iopin.sym} -340 -130 0 0 {name=p4 lab=VSS}
+C {iopin.sym} -340 -190 0 0 {name=p2 lab=RDRV}
+C {iopin.sym} -340 -160 0 0 {name=p3 lab=RBLREP}
+C {iopin.sym} -340 -130 0 0 {name=p4 lab=VDDA}
+C {iopin.sym} -340 -100 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -160 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -190 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -80 -160 0 1 {name=l2 lab=VDDA}
@@ -49,4 +50,4 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -40 0 0 {name=M8 L=0.45 W=0.84 nf=1 mult=
 C {lab_pin.sym} 460 -70 0 1 {name=l29 lab=RX}
 C {lab_pin.sym} 460 -40 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 460 -10 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 420 -40 0 0 {name=l32 lab=VDDA}
+C {lab_pin.sym} 420 -40 0 0 {name=l32 lab=RDRV}

@@ -18,7 +18,7 @@ C {lab_pin.sym} -80 -190 0 1 {name=l1 lab=RBL}
 C {lab_pin.sym} -80 -160 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} -80 -130 0 1 {name=l3 lab=SD}
 C {lab_pin.sym} -120 -160 0 0 {name=l4 lab=SAEB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -160 0 0 {name=M2 L=0.35 W=6.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -160 0 0 {name=M2 L=0.15 W=6.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -190 0 1 {name=l5 lab=RBL}
 C {lab_pin.sym} 120 -160 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 120 -130 0 1 {name=l7 lab=SD}

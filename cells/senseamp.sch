@@ -8,7 +8,7 @@ T {low-Vt input pair, WL 0.25 um2: still 0.2 V over threshold at a 0.8 V input, 
 T {tail on the delayed SAE} 240 -235 0 0 0.3 0.3 {}
 T {low-Vt latch regenerates near mid-rail at 1.35 V, ss} 440 -235 0 0 0.3 0.3 {}
 T {outputs and inner nodes precharged high} 240 -95 0 0 0.3 0.3 {}
-T {low-Vt samplers conduct from 0.5 to 0.9 V at 1.35 V, ss, where standard ones stop} 40 45 0 0 0.3 0.3 {}
+T {low-Vt NMOS samplers cover the 0.5 to 0.9 V band at 1.35 V, ss, where a standard NMOS stops; a standard PMOS covers the top at a third of the low-Vt gate area} 40 45 0 0 0.3 0.3 {}
 T {SAEB also drives the column's dummy sampler and falls before the tail turns on} -160 185 0 0 0.3 0.3 {}
 T {own light path to the tail} 240 185 0 0 0.3 0.3 {}
 T {4 fF sampling caps keep the tail's kickback from eating the sampled difference} 40 325 0 0 0.3 0.3 {}
@@ -45,12 +45,12 @@ C {lab_pin.sym} 720 -190 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} 720 -160 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 720 -130 0 1 {name=l19 lab=X2}
 C {lab_pin.sym} 680 -160 0 0 {name=l20 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -20 0 0 {name=M6 L=0.35 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -20 0 0 {name=M6 L=0.35 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -50 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -80 -20 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} -80 10 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} -120 -20 0 0 {name=l24 lab=OUTP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -20 0 0 {name=M7 L=0.35 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -20 0 0 {name=M7 L=0.35 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -50 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 120 -20 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 120 10 0 1 {name=l27 lab=OUTP}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 120 90 0 1 {name=l45 lab=INP}
 C {lab_pin.sym} 120 120 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 120 150 0 1 {name=l47 lab=SP}
 C {lab_pin.sym} 80 120 0 0 {name=l48 lab=SAEB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 120 0 0 {name=M13 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 90 0 1 {name=l49 lab=INP}
 C {lab_pin.sym} 320 120 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 320 150 0 1 {name=l51 lab=SP}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 520 90 0 1 {name=l53 lab=INN}
 C {lab_pin.sym} 520 120 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 520 150 0 1 {name=l55 lab=SN}
 C {lab_pin.sym} 480 120 0 0 {name=l56 lab=SAEB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 120 0 0 {name=M15 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 120 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l57 lab=INN}
 C {lab_pin.sym} 720 120 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 720 150 0 1 {name=l59 lab=SN}

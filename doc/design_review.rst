@@ -2,11 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked
-concrete cases through it. A second review of the plan followed (cases S1 to S3). Each finding is
+concrete cases through it. A second review of the plan followed (cases S1 to S3). Cases R12 to
+R15 come from measurements on the first whole macro. The changes made for them (replica path
+copy, one replica word line with mode-gated drivers, read rows closed at the trip, the
+four-device reference cell, write data loaded only in writes, standard-Vt sampler PMOS and the
+slice driven by the decoder) were then read by a reviewer who had no part in them, with the
+specification and the changed plan (cases R16 to R22). Each finding is
 listed with its failing case, its severity, the fix and the test or run that covers it. The runs
 named here are benches of ``signoff/tickselect.toml``; the project rows are in the same file.
-The figures in the failing cases are the reviewers' hand calculations on the plan, not
-simulations.
+The figures in the failing cases up to S3 are the reviewers' hand calculations on the plan,
+not simulations. R12 to R15 give measured figures, and R16 to R22 say which of theirs are hand
+calculations and which come from runs.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +64,8 @@ simulations.
      - The timing block had neither ``rd`` nor ``act``, so ``sae`` fired in writes, and ``lv``
        never reached the replica.
      - moderate
-     - ``sae`` gated by ``rd``; ``act`` to the timing block; ``lv`` drops RRWLB in low-voltage
-       mode.
+     - ``sae`` gated by ``rd``; ``act`` to the timing block; ``lv`` turns off the drivers of
+       eight of the ten replica cells on RRWL in low-voltage mode (since R12).
      - rows ``q_hold_in_writes_fast`` and ``q_hold_in_writes_lv`` (no Q transition in a write);
        row ``replica_lv_slower`` (the low-voltage replica at least 1.5 times slower at 1.35 V)
    * - R7
@@ -116,3 +122,104 @@ simulations.
        ``sae`` is gated by ``rd``.
      - ``pattern_fast`` and ``pattern_lv`` (every write ends and is read back); rows
        ``q_hold_in_writes_fast`` and ``q_hold_in_writes_lv``
+   * - R12
+     - Measured at ss_cold, 1.62 V on the schematic: the replica word line led the selected read
+       word line by 370 to 400 ps (700 to 750 ps in low-voltage mode at 1.35 V), so ``sae``
+       fired 0.34 ns after the read word line. The NOR2 that closes the rows at ``sae`` was in
+       the read row path alone, and the sense slice drove both word lines through equal stand-in
+       stages, so its rows were judged on timing the macro did not have. Fast mode had no
+       mismatch run.
+     - serious
+     - The replica row is a copy of the read row path, gate for gate and load for load, with
+       one replica word line whose load sits between the all-0 and all-1 words. The sense slice
+       drives its word lines through the decoder netlist.
+     - rows ``replica_skew_fast`` and ``replica_skew_lv`` (at most 50 ps, access benches, every
+       corner); rows ``sense_fast_margin_*`` (30 samples at ss_cold and ff_hot, 1.62 V); the
+       slice against the macro in the README
+   * - R13
+     - In the same run the read-1 differential was about 30 % below the read-0 differential.
+       RBLREF carries about 8 fF more wire than a read bitline, and the half-width reference
+       pair drew 0.415 to 0.50 of the cell current over the corners.
+     - moderate
+     - Four full-width devices in series in the reference cell, 0.50 to 0.52 of the cell
+       current over the corners.
+     - ``sense`` rows in both modes; row ``reference_over_bit`` of ``signoff/core.toml`` on the
+       extracted core
+   * - R14
+     - The energy bench's read changed one address bit and no D pin. Words 8 and 7 with every
+       address bit, D pin and Q output changing took 8.25 pJ on the schematic, against 7.93 pJ
+       for the bench's own read, over the 8 pJ limit.
+     - serious
+     - The bench reads that worst case. ``wd`` is loaded only in writes. The read rows close at
+       the trip, and the sampler PMOS are standard-Vt at minimum length.
+     - row ``read_energy`` (``energy`` at tt)
+   * - R15
+     - A clean-clone CI run took 284 CPU minutes, more than a two-core machine can give in
+       CI's 120 minutes.
+     - serious
+     - ``.ic`` in place of writes that the access, energy and leakage benches do not judge,
+       shorter leakage idle window, relative tolerance of 3e-3 in the pattern runs, KLU in the
+       sense slice.
+     - the run-time table of the README
+   * - R16
+     - Hand calculation and a run at ss_cold, 1.35 V with extracted leaf cells: with the drivers
+       of eight replica cells off in low-voltage mode their access gates lose most of their
+       channel (about 2.5 against 0.7 fF each), so RRWL was light and the skew 68 ps.
+     - serious
+     - Six dummy gates on RRWL take their channel from REPEN and load it in low-voltage mode
+       only.
+     - row ``replica_skew_lv``
+   * - R17
+     - Run at ss_cold, 1.35 V: on a read after reset or a write, ``rden`` (one NOR2 into about
+       62 fF) crossed half supply after ``row_en``, so the read row gate waited on it while the
+       replica row gate did not, about 22 ps of skew.
+     - serious
+     - Two NOR2s in parallel drive ``rden`` (and two in the replica copy). ``rden`` now rises
+       0.9 ns before the predecoded lines at that corner.
+     - rows ``replica_skew_fast`` and ``replica_skew_lv``; the first read of each access bench
+       follows reset, with ``rd`` low before it as after a write
+   * - R18
+     - Each replica predecoded line fed seven row gates, against eight on a real predecoded
+       line, so RRWL led by about 6 ps at 1.62 V and 12 ps at 1.35 V (hand calculation).
+     - minor
+     - The eighth gate is added as a dummy on each line.
+     - rows ``replica_skew_fast`` and ``replica_skew_lv``
+   * - R19
+     - Runs at ss_cold and ff_hot: ``sae`` rises while the read word line is still near half
+       supply, so the read bitlines keep falling after the amps have sampled, by about 70 mV,
+       and the sampling instant rests on two unlike paths from the trip.
+     - moderate
+     - No change. The amps isolate their inputs at ``sae``, and the margin rows measure the
+       sampled differential, so the race moves the margin and the energy, which the rows hold,
+       and not the read. No row holds the word line at ``sae``.
+     - ``sense`` rows at ss_cold and ff_hot in both modes; row ``read_energy``; ``make
+       crossings``
+   * - R20
+     - DC sweep at ss, 0 C, 1.35 V: the standard-Vt sampler PMOS leave a dead band of 0.62 to
+       0.85 V, and at that corner the sampled RBLREF node lags the line (0.97 against 0.82 V).
+       The lag follows the PMOS threshold, about 25 mV sigma (hand estimate).
+     - moderate
+     - No change. The 100-sample run at ss_cold, 1.35 V (extracted leaf cells), in which the
+       sampler devices take their mismatch, gave margins of 597 and 435 mV with a sigma over mean
+       of 0.050 and 0.045, and a least RBLREF headroom of 130 mV.
+     - ``sense`` rows at ss_cold and ff_hot; row ``rblref_headroom``
+   * - R21
+     - Run at ss_cold, 1.35 V: ``done`` falls 1.14 ns before the next clock of the 12 ns cycle,
+       against 2.9 ns in the first landing, because of the four inverters after the trip and the
+       recharge of the dummy sampler on RBLREP. A late ``done`` loses the access.
+     - moderate
+     - No change. Every access of the pattern and access benches runs back to back on the
+       bench cycle, so a lost access fails their bit counts. No row holds the margin itself.
+     - ``pattern_lv`` and ``access_lv`` at every corner; ``make crossings``
+   * - R22
+     - The sense slice held ``rd`` high from the start and read a word of mixed data, so it never
+       saw R17 nor the all-0 word, and its RBLREF fell 0.50 of RBL0 at ``sae`` against 0.46 in
+       the macro.
+     - moderate
+     - The slice's other fourteen cells on RWL0 store 0, the heaviest word, and ``rd`` rises
+       with ``act``. Its word-line lead is compared with the macro's all-0 read at four corners
+       in the README. The ratio of 0.46 was read on the bitlines at the ``sae`` crossing, where
+       the sampler switching kicks both lines. At ss_cold, 1.62 V, 0.3 ns after ``sae``, the
+       slice and the macro's all-0 read agree within 16 mV on RBL0, 3 mV on RBLREF and 4 mV on
+       the amp's sampled nodes (extracted leaf cells).
+     - the slice against the macro in the README

@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Every figure is from the schematic. Where
-no bench is named, it comes from a one-off deck around the block concerned, run while that block
-was designed and not kept.
+Each entry gives what failed, its cause and the fix. Figures up to the entry on CI time-outs
+are from the schematic. From the entry on the replica word line on, the leaf cells (bit cell,
+reference and replica cells) are extracted from the drawn layout and everything above them is the
+SPICE netlist, and each figure says so. Where no bench is named, a figure comes from a one-off
+deck around the block concerned, run while that block was designed and not kept.
 
 Control harness outputs stuck low
 ---------------------------------
@@ -212,3 +214,145 @@ cut trtol from 7 to 1, and the access and energy decks held the largest step at 
   10 for the energy run. In the clean-clone CI check of commit 8838dfc, before device bypass and
   with eight runs at a time on eight cores, the longest took 18, 4, 6 and 2.4 minutes. With
   bypass in the pattern decks (commit 63ce4d2) the longest pattern run took 15 minutes.
+
+Replica word line ahead of the read word line
+---------------------------------------------
+
+On the schematic at ss_cold, 1.62 V, with no mismatch, ``access_fast`` with the word lines,
+``sae`` and the bitlines saved showed the replica word line crossing half supply 1.88 to 1.90 ns
+after CLK and the selected read word line 2.27 to 2.30 ns after it. The replica led by 370 to
+400 ps, ``sae`` fired only 0.34 to 0.36 ns after the read word line, and the differential at
+``sae`` was 169 to 176 mV reading 0 and 118 to 127 mV reading 1. In low-voltage mode at 1.35 V
+the lead was 700 to 750 ps. The NOR2 that closes the row predecoders at ``sae`` had been added to
+the read row path alone. The sense slice drove its two word lines through equal stand-in stages, so
+its rows were judged on timing the macro did not have.
+
+The replica row is now a copy of the read row path: two predecoders on ``row_en``, each with the
+seven other row gates of a predecoded line as dummy loads, a NAND3 row gate whose third input
+comes from a copy of the read-enable NOR2, and the same word-line driver. The sense slice drives
+its word lines through the decoder netlist itself. Project rows ``replica_skew_fast`` and
+``replica_skew_lv`` hold the skew between the selected read word line and RRWL to 50 ps in the
+access benches. The steps that followed are in the next entries.
+
+Read word-line load depends on the word
+---------------------------------------
+
+A read-stack access gate over a conducting driver has its channel tied to ground and loads the
+word line with about 2.5 fF, against about 0.7 fF over an off driver (hand estimate). After the
+copy, at ss_cold with extracted leaf cells, the all-0 word's read word line crossed half supply
+32 ps after the all-1 word's at 1.62 V and 34 ps after it at 1.35 V (``access_fast`` and
+``access_lv``). One replica line can only sit between the two words, so its dummy gates are set
+to put it there, and the skew rows take the larger of the two reads.
+
+One replica word line, light in low-voltage mode
+------------------------------------------------
+
+Two replica word lines, one for the cells used in both modes and one gated off in low-voltage
+mode, cost about 0.2 pJ a read in their second driver and predecoder copy. One line now reaches
+ten replica cells, and the drivers of eight of them take REPEN (not ``lv``). The read energy went
+from 7.63 to 7.20 pJ (tt, extracted leaf cells). With their drivers off, though, those eight
+access gates lose most of their channel, and in low-voltage mode RRWL became lighter: the skew
+at ss_cold, 1.35 V was 68 ps, over the 50 ps of ``replica_skew_lv`` (extracted leaf cells). Six
+dummy gates with their channel on REPEN now load RRWL in low-voltage mode only, which brought the
+skew to 37 ps at the same corner.
+
+Read enable late after a write or reset
+---------------------------------------
+
+The review of the changed plan (R17) found that ``rden`` came from one NOR2 pulling about 62 fF
+up through two series PMOS. On a read after reset or after a write, when ``rd`` rises with
+``act``, ``rden`` crossed half supply after ``row_en`` at ss_cold, 1.35 V, and the read row
+gates waited on it, while the replica row gate has its input high already. Two NOR2s in parallel
+(and two in the replica copy) now drive ``rden``. In ``access_lv`` at ss_cold, with extra nodes
+saved, ``rden`` crosses half supply 3.31 ns after CLK, against 3.53 ns for ``row_en`` and 4.20 ns
+for the predecoded lines (extracted leaf cells). The same review found each replica predecoded line
+one dummy row gate short (R18), which is added. With both, RRWL came out 16 to 40 ps late on
+the two reads at ss_cold, 1.62 V, and four of the five dummy gates with their channel on VSS were
+taken out. The final skews are in the README.
+
+Reference below the centre
+--------------------------
+
+On the schematic at ss_cold, 1.62 V the read-1 differential at ``sae`` was about 30 % below the
+read-0 differential (the figures in the first entry above). RBLREF carries about 8 fF more wire
+than a read bitline (12 fF along the amps), and the reference pair of half-width devices
+(W 0.42 um) drew 0.415 to 0.50 of a conducting cell's current over the corners (DC, schematic),
+because the narrow devices have the higher threshold. The reference cell is now four full-width
+devices in series, two on RWL and two on VDDA, which draw 0.50 to 0.52 of the cell current over
+the corners (DC, schematic). On the extracted core, row ``reference_over_bit`` of
+``signoff/core.toml`` reads 0.517 to 0.525. In the sense slice (nominal, extracted leaf cells) the
+sampled differentials are now 264 and 245 mV at ss_cold, 1.62 V and 212 and 183 mV at ff_hot,
+1.62 V, reading 0 and 1. In low-voltage mode reading 1 still trails, at 603 against 438 mV at
+ss_cold, 1.35 V, because the fifteen cells storing 0 on a line read as 1 leak into it.
+
+Read energy on the worst read
+-----------------------------
+
+The ``energy`` bench now reads word 8 (all ones) and then word 7 (all zeros), so every address
+bit, every D pin and all sixteen Q outputs change into the measured read. The control loads
+``wd`` only in writes, since a read has no use for it. Every figure below is from the ``energy``
+bench at tt, 1.8 V, 27 C.
+
+- Before any change the worst read took 8.25 pJ on the schematic. With the replica path copied it
+  took 8.71 pJ, because the copied replica is slower and the bitlines swing further.
+- Attempt 1: the read rows close at the trip through ``rden``, with ``sae`` and ``done`` held four
+  inverters later. Ten replica cells conduct in fast mode instead of six. The closing NOR2's
+  NMOS went from 0.42 to 1.26 um, the PMOS of the output latch from 2.0 to 1.0 um and those of the
+  amp's cross-coupled pair from 1.68 to 1.0 um. 7.86 pJ on the schematic, and 8.04 pJ once the leaf cells were extracted.
+- Attempt 2: the PMOS halves of the samplers in the amp and in the dummy sampling load are
+  standard-Vt at L 0.15 um instead of low-Vt at L 0.35 um, which halves their gate charge on
+  ``sae``: 7.63 pJ.
+- Attempt 3: one replica word line with the drivers on REPEN, as above: 7.20 pJ. After the
+  low-voltage dummy gates, the second read-enable NOR2 and the dummy gates taken out of RRWL, the
+  read takes 7.18 pJ (extracted leaf cells).
+
+Operating point of the sense slice
+----------------------------------
+
+With the decoder in the sense slice a sample took 34 s on its own, 24 s of it in the first
+transient, and most of that in the operating point: the default sparse solver failed the
+direct Newton solution and went through dynamic and then true gmin stepping, about 400
+iterations. With KLU the operating point converges in about 50 iterations and the sample takes
+13 s. On sample 12 at ss_cold, 1.62 V (extracted leaf cells) the margins moved from 235.47 and
+278.33 mV to 235.33 and 278.45 mV.
+
+CI over its CPU budget
+----------------------
+
+The clean-clone CI run of commit 06ad889 cost 284 CPU minutes, against 180 for a two-core machine
+to finish within CI's 120 minutes. Each whole-macro run costs about 4.4 Newton iterations a time
+point at 10 to 20 ms an iteration, so the gains come from fewer time points, fewer iterations and
+less simulated time that no figure reads. Each change below was measured at one corner only,
+with the other runs of the same session alongside, so the run times are wall times of
+single-thread runs on a loaded machine. Every figure is from extracted leaf cells.
+
+- Pattern decks, relative tolerance 3e-3 in place of 1e-3: ``pattern_fast`` at tt took 458 s
+  against 562 s, with 6,650 time points against 7,730. It gave 512 bits and no Q change in writes
+  both ways, and a word-line peak of 0.552 % against 0.610 %.
+- Access decks, the two words set by ``.ic`` instead of written, and Q preloaded so that every
+  read is timed, which halves the reads: at ss_cold, 1.62 V ``access_fast`` gave 4.032 ns and a
+  skew of 17.8 ps against 4.001 ns and 12.9 ps with the two writes first. The run took 108 s
+  against 106 s for writes and two reads, so the saving is in the reads dropped, not in the
+  writes.
+- Energy deck, the two words set by ``.ic``: 7.178 pJ against 7.155 pJ with the writes, 120 s
+  against 122 s.
+- Leakage deck, a checkerboard set by ``.ic`` with one write and 100 ns of idle (the last 50 ns
+  measured) in place of sixteen writes and 200 ns (the last 100 ns measured): 2.988 nA a bit
+  against 3.041 nA at tt, 85 C, 1.35 V, 155 s against 314 s.
+- Sense slice, KLU (entry above): 13 s a sample against 34 s.
+- A whole-macro run with the extracted leaf cells holds 2.93 GB (``pattern_fast`` at tt), so
+  eight at a time would exceed the 23 GB of this machine. ``make signoff`` now runs as many at
+  a time as there are cores, but no more than one for each 3.4 GB of memory (seven here).
+
+The totals of the final clean-clone run are in the README's run-time table.
+
+Reference-cell fault lost with the extraction
+---------------------------------------------
+
+Once the leaf cells came from the layout, the planted reference-cell fault, a patch to the
+reference cell's schematic, no longer reached any bench: the sense slice simulated the extracted
+reference cell, and ``sense_nominal_d0`` at ss_cold, 1.35 V read 595.58 mV with the patch
+applied (sense slice, extracted leaf cells). A slip in the drawn reference cell is now the layout
+fault of ``signoff/core.toml``, which fails its LVS. The circuit fault of
+``signoff/tickselect.toml`` is a patch to ``spice/column.sp`` that swaps the sense amp's inputs;
+with it the same row reads -1000 mV, the figure of a read that latches the wrong bit.

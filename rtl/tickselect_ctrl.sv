@@ -33,13 +33,17 @@ module tickselect_ctrl (
       wr <= 1'b0;
       lv <= 1'b0;
       ra <= 4'd0;
-      wd <= 16'd0;
     end else if (CE) begin
       rd <= ~WE;
       wr <= WE;
       lv <= MODE;
       ra <= A;
-      wd <= D;
     end
+
+  // WRITE DATA
+  // Loaded in writes only, so a read never toggles the sixteen write drivers.
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)         wd <= 16'd0;
+    else if (CE && WE)  wd <= D;
 
 endmodule

@@ -1,7 +1,7 @@
 .subckt core
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RRWLA RRWLB
++ RRWL REPEN
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
@@ -25,7 +25,7 @@ xc0_13 WWL0 RWL0 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc0_14 WWL0 RWL0 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc0_15 WWL0 RWL0 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref0 RWL0 RBLREF VDDA VSS refcell
-xrep0 RRWLA RBLREP VDDA VSS replcell
+xrep0 RRWL VDDA RBLREP VDDA VSS replcell
 
 * ROW 1
 xc1_0 WWL1 RWL1 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -45,7 +45,7 @@ xc1_13 WWL1 RWL1 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc1_14 WWL1 RWL1 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc1_15 WWL1 RWL1 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref1 RWL1 RBLREF VDDA VSS refcell
-xrep1 RRWLA RBLREP VDDA VSS replcell
+xrep1 RRWL VDDA RBLREP VDDA VSS replcell
 
 * ROW 2
 xc2_0 WWL2 RWL2 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -65,7 +65,7 @@ xc2_13 WWL2 RWL2 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc2_14 WWL2 RWL2 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc2_15 WWL2 RWL2 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref2 RWL2 RBLREF VDDA VSS refcell
-xrep2 RRWLB RBLREP VDDA VSS replcell
+xrep2 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 3
 xc3_0 WWL3 RWL3 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -85,7 +85,7 @@ xc3_13 WWL3 RWL3 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc3_14 WWL3 RWL3 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc3_15 WWL3 RWL3 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref3 RWL3 RBLREF VDDA VSS refcell
-xrep3 RRWLB RBLREP VDDA VSS replcell
+xrep3 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 4
 xc4_0 WWL4 RWL4 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -105,7 +105,7 @@ xc4_13 WWL4 RWL4 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc4_14 WWL4 RWL4 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc4_15 WWL4 RWL4 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref4 RWL4 RBLREF VDDA VSS refcell
-xrep4 RRWLB RBLREP VDDA VSS replcell
+xrep4 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 5
 xc5_0 WWL5 RWL5 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -125,7 +125,7 @@ xc5_13 WWL5 RWL5 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc5_14 WWL5 RWL5 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc5_15 WWL5 RWL5 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref5 RWL5 RBLREF VDDA VSS refcell
-xrep5 RRWLB RBLREP VDDA VSS replcell
+xrep5 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 6
 xc6_0 WWL6 RWL6 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -145,7 +145,7 @@ xc6_13 WWL6 RWL6 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc6_14 WWL6 RWL6 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc6_15 WWL6 RWL6 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref6 RWL6 RBLREF VDDA VSS refcell
-xrep6 VSS RBLREP VDDA VSS replcell
+xrep6 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 7
 xc7_0 WWL7 RWL7 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -165,7 +165,7 @@ xc7_13 WWL7 RWL7 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc7_14 WWL7 RWL7 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc7_15 WWL7 RWL7 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref7 RWL7 RBLREF VDDA VSS refcell
-xrep7 VSS RBLREP VDDA VSS replcell
+xrep7 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 8
 xc8_0 WWL8 RWL8 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -185,7 +185,7 @@ xc8_13 WWL8 RWL8 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc8_14 WWL8 RWL8 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc8_15 WWL8 RWL8 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref8 RWL8 RBLREF VDDA VSS refcell
-xrep8 VSS RBLREP VDDA VSS replcell
+xrep8 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 9
 xc9_0 WWL9 RWL9 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -205,7 +205,7 @@ xc9_13 WWL9 RWL9 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc9_14 WWL9 RWL9 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc9_15 WWL9 RWL9 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref9 RWL9 RBLREF VDDA VSS refcell
-xrep9 VSS RBLREP VDDA VSS replcell
+xrep9 RRWL REPEN RBLREP VDDA VSS replcell
 
 * ROW 10
 xc10_0 WWL10 RWL10 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -225,7 +225,7 @@ xc10_13 WWL10 RWL10 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc10_14 WWL10 RWL10 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc10_15 WWL10 RWL10 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref10 RWL10 RBLREF VDDA VSS refcell
-xrep10 VSS RBLREP VDDA VSS replcell
+xrep10 VSS VDDA RBLREP VDDA VSS replcell
 
 * ROW 11
 xc11_0 WWL11 RWL11 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -245,7 +245,7 @@ xc11_13 WWL11 RWL11 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc11_14 WWL11 RWL11 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc11_15 WWL11 RWL11 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref11 RWL11 RBLREF VDDA VSS refcell
-xrep11 VSS RBLREP VDDA VSS replcell
+xrep11 VSS VDDA RBLREP VDDA VSS replcell
 
 * ROW 12
 xc12_0 WWL12 RWL12 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -265,7 +265,7 @@ xc12_13 WWL12 RWL12 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc12_14 WWL12 RWL12 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc12_15 WWL12 RWL12 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref12 RWL12 RBLREF VDDA VSS refcell
-xrep12 VSS RBLREP VDDA VSS replcell
+xrep12 VSS VDDA RBLREP VDDA VSS replcell
 
 * ROW 13
 xc13_0 WWL13 RWL13 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -285,7 +285,7 @@ xc13_13 WWL13 RWL13 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc13_14 WWL13 RWL13 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc13_15 WWL13 RWL13 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref13 RWL13 RBLREF VDDA VSS refcell
-xrep13 VSS RBLREP VDDA VSS replcell
+xrep13 VSS VDDA RBLREP VDDA VSS replcell
 
 * ROW 14
 xc14_0 WWL14 RWL14 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -305,7 +305,7 @@ xc14_13 WWL14 RWL14 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc14_14 WWL14 RWL14 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc14_15 WWL14 RWL14 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref14 RWL14 RBLREF VDDA VSS refcell
-xrep14 VSS RBLREP VDDA VSS replcell
+xrep14 VSS VDDA RBLREP VDDA VSS replcell
 
 * ROW 15
 xc15_0 WWL15 RWL15 WBL0 WBLB0 RBL0 VDDA VSS bitcell8t
@@ -325,94 +325,60 @@ xc15_13 WWL15 RWL15 WBL13 WBLB13 RBL13 VDDA VSS bitcell8t
 xc15_14 WWL15 RWL15 WBL14 WBLB14 RBL14 VDDA VSS bitcell8t
 xc15_15 WWL15 RWL15 WBL15 WBLB15 RBL15 VDDA VSS bitcell8t
 xref15 RWL15 RBLREF VDDA VSS refcell
-xrep15 VSS RBLREP VDDA VSS replcell
+xrep15 VSS VDDA RBLREP VDDA VSS replcell
 
-* ESTIMATED WIRE LOADS
-* Cell pitch taken as 2.6 um wide and 1.6 um tall, metal at about 0.2 fF/um with fringe
-Crwl0 RWL0 VSS 9f
-Cwwl0 WWL0 VSS 9f
-Crwl1 RWL1 VSS 9f
-Cwwl1 WWL1 VSS 9f
-Crwl2 RWL2 VSS 9f
-Cwwl2 WWL2 VSS 9f
-Crwl3 RWL3 VSS 9f
-Cwwl3 WWL3 VSS 9f
-Crwl4 RWL4 VSS 9f
-Cwwl4 WWL4 VSS 9f
-Crwl5 RWL5 VSS 9f
-Cwwl5 WWL5 VSS 9f
-Crwl6 RWL6 VSS 9f
-Cwwl6 WWL6 VSS 9f
-Crwl7 RWL7 VSS 9f
-Cwwl7 WWL7 VSS 9f
-Crwl8 RWL8 VSS 9f
-Cwwl8 WWL8 VSS 9f
-Crwl9 RWL9 VSS 9f
-Cwwl9 WWL9 VSS 9f
-Crwl10 RWL10 VSS 9f
-Cwwl10 WWL10 VSS 9f
-Crwl11 RWL11 VSS 9f
-Cwwl11 WWL11 VSS 9f
-Crwl12 RWL12 VSS 9f
-Cwwl12 WWL12 VSS 9f
-Crwl13 RWL13 VSS 9f
-Cwwl13 WWL13 VSS 9f
-Crwl14 RWL14 VSS 9f
-Cwwl14 WWL14 VSS 9f
-Crwl15 RWL15 VSS 9f
-Cwwl15 WWL15 VSS 9f
-* RRWLA drives two replica cells and RRWLB four (k_fast = 6, k_lv = 2); the rest of a row's 17
-* read gates is lumped here
-Crrwla RRWLA VSS 27f
-Crrwlb RRWLB VSS 24f
-Crbl0 RBL0 VSS 6f
-Cwbl0 WBL0 VSS 6f
-Cwblb0 WBLB0 VSS 6f
-Crbl1 RBL1 VSS 6f
-Cwbl1 WBL1 VSS 6f
-Cwblb1 WBLB1 VSS 6f
-Crbl2 RBL2 VSS 6f
-Cwbl2 WBL2 VSS 6f
-Cwblb2 WBLB2 VSS 6f
-Crbl3 RBL3 VSS 6f
-Cwbl3 WBL3 VSS 6f
-Cwblb3 WBLB3 VSS 6f
-Crbl4 RBL4 VSS 6f
-Cwbl4 WBL4 VSS 6f
-Cwblb4 WBLB4 VSS 6f
-Crbl5 RBL5 VSS 6f
-Cwbl5 WBL5 VSS 6f
-Cwblb5 WBLB5 VSS 6f
-Crbl6 RBL6 VSS 6f
-Cwbl6 WBL6 VSS 6f
-Cwblb6 WBLB6 VSS 6f
-Crbl7 RBL7 VSS 6f
-Cwbl7 WBL7 VSS 6f
-Cwblb7 WBLB7 VSS 6f
-Crbl8 RBL8 VSS 6f
-Cwbl8 WBL8 VSS 6f
-Cwblb8 WBLB8 VSS 6f
-Crbl9 RBL9 VSS 6f
-Cwbl9 WBL9 VSS 6f
-Cwblb9 WBLB9 VSS 6f
-Crbl10 RBL10 VSS 6f
-Cwbl10 WBL10 VSS 6f
-Cwblb10 WBLB10 VSS 6f
-Crbl11 RBL11 VSS 6f
-Cwbl11 WBL11 VSS 6f
-Cwblb11 WBLB11 VSS 6f
-Crbl12 RBL12 VSS 6f
-Cwbl12 WBL12 VSS 6f
-Cwblb12 WBLB12 VSS 6f
-Crbl13 RBL13 VSS 6f
-Cwbl13 WBL13 VSS 6f
-Cwblb13 WBLB13 VSS 6f
-Crbl14 RBL14 VSS 6f
-Cwbl14 WBL14 VSS 6f
-Cwblb14 WBLB14 VSS 6f
-Crbl15 RBL15 VSS 6f
-Cwbl15 WBL15 VSS 6f
-Cwblb15 WBLB15 VSS 6f
-Crblref RBLREF VSS 6f
-Crblrep RBLREP VSS 6f
+* EDGE WIRING
+* The extracted leaf cells carry each line's wiring inside the array. What they miss is the
+* run of every bitline through the edge dummy row to the array's lower edge and the coupling
+* between neighbouring cells, taken from the extracted core less the sum of its cells.
+Crbl0 RBL0 VSS 4f
+Crbl1 RBL1 VSS 4f
+Crbl2 RBL2 VSS 4f
+Crbl3 RBL3 VSS 4f
+Crbl4 RBL4 VSS 4f
+Crbl5 RBL5 VSS 4f
+Crbl6 RBL6 VSS 4f
+Crbl7 RBL7 VSS 4f
+Crbl8 RBL8 VSS 4f
+Crbl9 RBL9 VSS 4f
+Crbl10 RBL10 VSS 4f
+Crbl11 RBL11 VSS 4f
+Crbl12 RBL12 VSS 4f
+Crbl13 RBL13 VSS 4f
+Crbl14 RBL14 VSS 4f
+Crbl15 RBL15 VSS 4f
+Crblref RBLREF VSS 2f
+Crblrep RBLREP VSS 4f
+Cwbl0 WBL0 VSS 1f
+Cwblb0 WBLB0 VSS 1f
+Cwbl1 WBL1 VSS 1f
+Cwblb1 WBLB1 VSS 1f
+Cwbl2 WBL2 VSS 1f
+Cwblb2 WBLB2 VSS 1f
+Cwbl3 WBL3 VSS 1f
+Cwblb3 WBLB3 VSS 1f
+Cwbl4 WBL4 VSS 1f
+Cwblb4 WBLB4 VSS 1f
+Cwbl5 WBL5 VSS 1f
+Cwblb5 WBLB5 VSS 1f
+Cwbl6 WBL6 VSS 1f
+Cwblb6 WBLB6 VSS 1f
+Cwbl7 WBL7 VSS 1f
+Cwblb7 WBLB7 VSS 1f
+Cwbl8 WBL8 VSS 1f
+Cwblb8 WBLB8 VSS 1f
+Cwbl9 WBL9 VSS 1f
+Cwblb9 WBLB9 VSS 1f
+Cwbl10 WBL10 VSS 1f
+Cwblb10 WBLB10 VSS 1f
+Cwbl11 WBL11 VSS 1f
+Cwblb11 WBLB11 VSS 1f
+Cwbl12 WBL12 VSS 1f
+Cwblb12 WBLB12 VSS 1f
+Cwbl13 WBL13 VSS 1f
+Cwblb13 WBLB13 VSS 1f
+Cwbl14 WBL14 VSS 1f
+Cwblb14 WBLB14 VSS 1f
+Cwbl15 WBL15 VSS 1f
+Cwblb15 WBLB15 VSS 1f
 .ends core

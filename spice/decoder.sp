@@ -1,7 +1,7 @@
-.subckt decoder RA0 RA1 RA2 RA3 ACT RD WR LV SAE
+.subckt decoder RA0 RA1 RA2 RA3 ACT RD WR LV SAE TRIP
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RRWLA RRWLB VDD VSS
++ RRWL REPEN VDD VSS
 
 * ADDRESS BUFFERS
 xab0 RA0 ra0_b VDD VSS dec_inv
@@ -14,18 +14,15 @@ xab3 RA3 ra3_b VDD VSS dec_inv
 xat3 ra3_b ra3_t VDD VSS dec_inv
 
 * PREDECODE ENABLE
-* Four stages against the address buffers' two, so no predecoded line rises on the old address
+* Four stages against the address buffers' two, so no predecoded line rises on the old address.
+* The row predecoders close at sae, so a read word line falls as soon as the amps have sampled.
+* The replica predecoders hang on the same row_en, so the replica row opens and closes with the
+* read row; RBLREP stays low after its word line falls, because it precharges on act alone.
 xen1 ACT act1 VDD VSS dec_inv
 xen2 act1 act2 VDD VSS dec_inv
 xen3 act2 act3 VDD VSS dec_inv
-xen4 act3 act_d VDD VSS dec_inv
-Cact_d act_d VSS 2f  $ wire to the replica predecode gate
-
-* The row predecoders also close at sae, so a read word line falls as soon as the amps have
-* sampled and the read bitlines stop discharging. The replica row keeps act_d alone, so RBLREP
-* goes on falling and the trip holds until act falls.
 xen5 act3 SAE row_en VDD VSS dec_nor2
-Crow_en row_en VSS 6f  $ wire to the eight predecode gates
+Crow_en row_en VSS 6f  $ wire to the ten predecode gates
 
 * PREDECODER PA (RA1 RA0)
 xnpa0 ra1_b ra0_b row_en pa0_b VDD VSS dec_nand3
@@ -55,38 +52,48 @@ xnpb3 ra3_t ra2_t row_en pb3_b VDD VSS dec_nand3
 xipb3 pb3_b pb3 VDD VSS dec_pinv
 Cpb3 pb3 VSS 8f  $ wire across the 16 rows
 
+* READ ENABLE
+* The read rows close at the replica trip, ahead of sae, so the read bitlines stop falling at
+* the level the amps sample and the sampled nodes keep it after the gates open. Two NOR2s in
+* parallel bring rden up before the predecoded lines on a read after a write or reset; one left
+* the row gates waiting on rden at ss and 1.35 V.
+xrdb RD rd_b VDD VSS dec_inv
+xrden0 rd_b TRIP rden VDD VSS dec_nor2
+xrden1 rd_b TRIP rden VDD VSS dec_nor2
+Crden rden VSS 9f  $ wire along the 16 read row gates
+
 * READ WORD LINES
-xnr0 pa0 pb0 RD rwl0_b VDD VSS dec_nand3
+xnr0 pa0 pb0 rden rwl0_b VDD VSS dec_nand3
 xdr0 rwl0_b RWL0 VDD VSS dec_wldrv
-xnr1 pa1 pb0 RD rwl1_b VDD VSS dec_nand3
+xnr1 pa1 pb0 rden rwl1_b VDD VSS dec_nand3
 xdr1 rwl1_b RWL1 VDD VSS dec_wldrv
-xnr2 pa2 pb0 RD rwl2_b VDD VSS dec_nand3
+xnr2 pa2 pb0 rden rwl2_b VDD VSS dec_nand3
 xdr2 rwl2_b RWL2 VDD VSS dec_wldrv
-xnr3 pa3 pb0 RD rwl3_b VDD VSS dec_nand3
+xnr3 pa3 pb0 rden rwl3_b VDD VSS dec_nand3
 xdr3 rwl3_b RWL3 VDD VSS dec_wldrv
-xnr4 pa0 pb1 RD rwl4_b VDD VSS dec_nand3
+xnr4 pa0 pb1 rden rwl4_b VDD VSS dec_nand3
 xdr4 rwl4_b RWL4 VDD VSS dec_wldrv
-xnr5 pa1 pb1 RD rwl5_b VDD VSS dec_nand3
+xnr5 pa1 pb1 rden rwl5_b VDD VSS dec_nand3
 xdr5 rwl5_b RWL5 VDD VSS dec_wldrv
-xnr6 pa2 pb1 RD rwl6_b VDD VSS dec_nand3
+xnr6 pa2 pb1 rden rwl6_b VDD VSS dec_nand3
 xdr6 rwl6_b RWL6 VDD VSS dec_wldrv
-xnr7 pa3 pb1 RD rwl7_b VDD VSS dec_nand3
+xnr7 pa3 pb1 rden rwl7_b VDD VSS dec_nand3
 xdr7 rwl7_b RWL7 VDD VSS dec_wldrv
-xnr8 pa0 pb2 RD rwl8_b VDD VSS dec_nand3
+xnr8 pa0 pb2 rden rwl8_b VDD VSS dec_nand3
 xdr8 rwl8_b RWL8 VDD VSS dec_wldrv
-xnr9 pa1 pb2 RD rwl9_b VDD VSS dec_nand3
+xnr9 pa1 pb2 rden rwl9_b VDD VSS dec_nand3
 xdr9 rwl9_b RWL9 VDD VSS dec_wldrv
-xnr10 pa2 pb2 RD rwl10_b VDD VSS dec_nand3
+xnr10 pa2 pb2 rden rwl10_b VDD VSS dec_nand3
 xdr10 rwl10_b RWL10 VDD VSS dec_wldrv
-xnr11 pa3 pb2 RD rwl11_b VDD VSS dec_nand3
+xnr11 pa3 pb2 rden rwl11_b VDD VSS dec_nand3
 xdr11 rwl11_b RWL11 VDD VSS dec_wldrv
-xnr12 pa0 pb3 RD rwl12_b VDD VSS dec_nand3
+xnr12 pa0 pb3 rden rwl12_b VDD VSS dec_nand3
 xdr12 rwl12_b RWL12 VDD VSS dec_wldrv
-xnr13 pa1 pb3 RD rwl13_b VDD VSS dec_nand3
+xnr13 pa1 pb3 rden rwl13_b VDD VSS dec_nand3
 xdr13 rwl13_b RWL13 VDD VSS dec_wldrv
-xnr14 pa2 pb3 RD rwl14_b VDD VSS dec_nand3
+xnr14 pa2 pb3 rden rwl14_b VDD VSS dec_nand3
 xdr14 rwl14_b RWL14 VDD VSS dec_wldrv
-xnr15 pa3 pb3 RD rwl15_b VDD VSS dec_nand3
+xnr15 pa3 pb3 rden rwl15_b VDD VSS dec_nand3
 xdr15 rwl15_b RWL15 VDD VSS dec_wldrv
 
 * WRITE WORD LINES
@@ -124,14 +131,52 @@ xnw15 pa3 pb3 WR wwl15_b VDD VSS dec_nand3
 xdw15 wwl15_b WWL15 VDD VSS dec_wldrv
 
 * REPLICA ROW
-* Same stages as a row: a predecode gate on act_d, a row gate, a word-line driver. It fires in
-* writes too, so every access ends through done.
-xnrp VDD VDD act_d rp_b VDD VSS dec_nand3
-xirp rp_b rp VDD VSS dec_pinv
-Crp rp VSS 14f  $ stands for the other seven row gates on a predecoded line and its wire
-xlvb LV lv_b VDD VSS dec_inv
-xnra rp VDD VDD rrwla_b VDD VSS dec_nand3
-xdra rrwla_b RRWLA VDD VSS dec_wldrv
-xnrb rp lv_b VDD rrwlb_b VDD VSS dec_nand3
-xdrb rrwlb_b RRWLB VDD VSS dec_wldrv
+* A copy of the read row path, gate for gate and load for load: two predecoders on row_en, each
+* with the seven other row gates of a predecoded line as dummies, a row gate on both predecoded
+* lines and a word-line driver. Its row gate closes at the trip as the read rows do. It fires in
+* writes too, so every access ends through done. REPEN turns on the read drivers of the eight
+* replica cells that conduct in fast mode only.
+xnrpa VDD VDD row_en rpa_b VDD VSS dec_nand3
+xirpa rpa_b rpa VDD VSS dec_pinv
+Crpa rpa VSS 8f  $ wire across the 16 rows
+xnrpb VDD VDD row_en rpb_b VDD VSS dec_nand3
+xirpb rpb_b rpb VDD VSS dec_pinv
+Crpb rpb VSS 8f  $ wire across the 16 rows
+xrepa0 VSS TRIP repa VDD VSS dec_nor2
+xrepa1 VSS TRIP repa VDD VSS dec_nor2
+xnra rpa rpb repa rrwl_b VDD VSS dec_nand3
+xdra rrwl_b RRWL VDD VSS dec_wldrv
+xlvb LV REPEN VDD VSS dec_inv
+
+* REPLICA PREDECODE LOADS
+xlpa0 rpa VSS VSS lpa0 VDD VSS dec_nand3
+xlpa1 rpa VSS VSS lpa1 VDD VSS dec_nand3
+xlpa2 rpa VSS VSS lpa2 VDD VSS dec_nand3
+xlpa3 rpa VSS VSS lpa3 VDD VSS dec_nand3
+xlpa4 rpa VSS VSS lpa4 VDD VSS dec_nand3
+xlpa5 rpa VSS VSS lpa5 VDD VSS dec_nand3
+xlpa6 rpa VSS VSS lpa6 VDD VSS dec_nand3
+xlpb0 VSS rpb VSS lpb0 VDD VSS dec_nand3
+xlpb1 VSS rpb VSS lpb1 VDD VSS dec_nand3
+xlpb2 VSS rpb VSS lpb2 VDD VSS dec_nand3
+xlpb3 VSS rpb VSS lpb3 VDD VSS dec_nand3
+xlpb4 VSS rpb VSS lpb4 VDD VSS dec_nand3
+xlpb5 VSS rpb VSS lpb5 VDD VSS dec_nand3
+xlpb6 VSS rpb VSS lpb6 VDD VSS dec_nand3
+
+* REPLICA WORD-LINE LOAD
+* A read word line carries eighteen read-stack access gates, sixteen bit cells' and two in the
+* reference cell, and their load depends on the word: a conducting cell's gate loads it more.
+* RRWL carries its ten replica cells and one gate whose channel is held at VSS, which sits
+* between the all-0 and all-1 words. In low-voltage mode eight of the replica cells have their
+* drivers off and their access gates lose most of their channel, so six more gates take their
+* channel from REPEN and load RRWL in that mode only.
+Xg0 VSS RRWL VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.45 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm0 REPEN RRWL REPEN VSS sky130_fd_pr__nfet_01v8_lvt L=0.45 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm1 REPEN RRWL REPEN VSS sky130_fd_pr__nfet_01v8_lvt L=0.45 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm2 REPEN RRWL REPEN VSS sky130_fd_pr__nfet_01v8_lvt L=0.45 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm3 REPEN RRWL REPEN VSS sky130_fd_pr__nfet_01v8_lvt L=0.45 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm4 REPEN RRWL REPEN VSS sky130_fd_pr__nfet_01v8_lvt L=0.45 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm5 REPEN RRWL REPEN VSS sky130_fd_pr__nfet_01v8_lvt L=0.45 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Crrwl RRWL VSS 9f  $ a read word line's wiring, less that of the ten replica cells
 .ends decoder

@@ -9,15 +9,15 @@ xctrl CLK RST_N CE WE MODE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 + VDDL VSS ctrl
 
 * ROW DECODER
-xdec ra0 ra1 ra2 ra3 act rd wr lv sae
+xdec ra0 ra1 ra2 ra3 act rd wr lv sae trip
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rrwla rrwlb VDD VSS decoder
++ rrwl repen VDD VSS decoder
 
 * ARRAY
 xcore rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rrwla rrwlb
++ rrwl repen
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
@@ -42,5 +42,5 @@ xcol14 rbl14 rblref wbl14 wblb14 wd14 wr sae pcg Q14 VDD VDDA VSS column
 xcol15 rbl15 rblref wbl15 wblb15 wd15 wr sae pcg Q15 VDD VDDA VSS column
 
 * SELF-TIMING
-xtim rblrep rblref act rd sae done pcg VDD VDDA VSS timing
+xtim rblrep rblref act rd sae done pcg trip VDD VDDA VSS timing
 .ends tickselect

@@ -1,4 +1,4 @@
-.subckt timing RBLREP RBLREF ACT RD SAE DONE PCG VDD VDDA VSS
+.subckt timing RBLREP RBLREF ACT RD SAE DONE PCG TRIP VDD VDDA VSS
 
 * PRECHARGE
 xprerep RBLREP ACT VDDA rblpre
@@ -18,8 +18,15 @@ crblref RBLREF VSS 12f   $ RBLREF along the 16 amps
 
 * SENSE ENABLE AND DONE
 xtrip RBLREP TRIP VDD VSS tim_trip
-xsae TRIP RD SAE VDD VSS tim_saebuf
-xdone TRIP DONE VDD VSS tim_donebuf
+
+* The read rows close straight from TRIP. Four stages hold sae and done back until the read
+* word line has fallen, so the amps sample bitlines that no longer move.
+xdly0 TRIP trip0 VDD VSS dec_inv
+xdly1 trip0 trip1 VDD VSS dec_inv
+xdly2 trip1 trip2 VDD VSS dec_inv
+xdly3 trip2 tripd VDD VSS dec_inv
+xsae tripd RD SAE VDD VSS tim_saebuf
+xdone tripd DONE VDD VSS tim_donebuf
 csae SAE VSS 15f         $ SAE across 16 columns
 cdone DONE VSS 5f        $ DONE to the control
 

@@ -91,12 +91,12 @@ def figures(tmp_path_factory):
         "flags_fast", "address_fast", "data_fast",
         "flags_rereset", "address_rereset", "data_rereset",
         "act_rise_read", "rd_rise_read", "ra0_rise_read", "act_clear_read",
-        "act_rise_write", "lv_rise_write", "wd15_fall_write", "act_clear_write",
+        "act_rise_write", "lv_rise_write", "wd14_rise_write", "act_clear_write",
         "act_rise_fast", "lv_fall_fast",
     ]
     values = read_figures(log, names)
     for name in names:
-        if name.startswith(("act_", "rd_", "ra0_", "lv_", "wd15_")) and name != "act_idle_max":
+        if name.startswith(("act_", "rd_", "ra0_", "lv_", "wd14_")) and name != "act_idle_max":
             values[name] *= 1e9
     return values
 
@@ -117,7 +117,8 @@ def test_reset_clears_every_output(figures, step):
 def test_read_registers_request(figures):
     assert figures["flags_read"] == 1 + 2
     assert figures["address_read"] == 5
-    assert figures["data_read"] == 0xA5C3
+    # write data is loaded in writes only
+    assert figures["data_read"] == 0
 
 
 def test_read_access_delay(figures):
@@ -128,7 +129,7 @@ def test_ce_low_gives_no_access(figures):
     assert figures["act_idle_max"] < 0.1
     assert figures["flags_idle"] == 2
     assert figures["address_idle"] == 5
-    assert figures["data_idle"] == 0xA5C3
+    assert figures["data_idle"] == 0
 
 
 def test_low_voltage_write(figures):
@@ -142,7 +143,7 @@ def test_low_voltage_write(figures):
 def test_fast_mode_after_low_voltage(figures):
     assert figures["flags_fast"] == 1 + 2
     assert figures["address_fast"] == 3
-    assert figures["data_fast"] == 0x0FF0
+    assert figures["data_fast"] == 0x5A3C
     assert figures["act_rise_fast"] == pytest.approx(figures["act_rise_read"], abs=0.03)
 
 
@@ -156,7 +157,7 @@ def test_done_clears_act(figures, access):
     ("act_rise_read", "rd_rise_read"),
     ("act_rise_read", "ra0_rise_read"),
     ("act_rise_write", "lv_rise_write"),
-    ("act_rise_write", "wd15_fall_write"),
+    ("act_rise_write", "wd14_rise_write"),
     ("act_rise_fast", "lv_fall_fast"),
 ])
 def test_act_never_leads(figures, act, other):

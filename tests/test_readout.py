@@ -16,7 +16,7 @@ def ramp(time, t0, v0, v1, edge=50e-12):
     return v0 + (v1 - v0) * np.clip((time - t0) / edge, 0, 1)
 
 
-def macro_waves(reads, q_delays, glitch=None):
+def macro_waves(reads, q_delays, glitch=None, rrwl_leads=None):
     """Synthetic run: a clock edge at each access, Q moving to each read's word after its delay."""
     time = np.arange(0, len(reads) * PERIOD + 20e-9, 10e-12)
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
@@ -45,6 +45,12 @@ def macro_waves(reads, q_delays, glitch=None):
     for access in accesses:
         name = "v(xdut.%s%d)" % ("rwl" if access["kind"] == "r" else "wwl", access["address"])
         waves[name] += ramp(time, access["clk"] + 1e-9, 0, VDD) - ramp(time, access["clk"] + 3e-9, 0, VDD)
+    # RRWL rises with each access's word line, ahead of it by that access's lead
+    leads = rrwl_leads or [0.0] * len(accesses)
+    waves["v(xdut.rrwl)"] = np.zeros_like(time)
+    for access, lead in zip(accesses, leads):
+        start = access["clk"] + 1e-9 - lead
+        waves["v(xdut.rrwl)"] += ramp(time, start, 0, VDD) - ramp(time, start + 2e-9, 0, VDD)
     if glitch:
         name, t, height = glitch
         waves[name] += ramp(time, t, 0, height) - ramp(time, t + 0.2e-9, 0, height)
@@ -89,6 +95,32 @@ def test_access_figures_take_the_worst_read(slow):
         waves["v(q%d)" % bit][third] = late["v(q%d)" % bit][third]
     figures = readout.access_figures(waves, {"accesses": accesses})
     assert figures["tac_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_wordline_skew_has_its_sign():
+    reads = [("r", 1, 0x0000), ("r", 2, 0xFFFF)]
+    waves, accesses = macro_waves(reads, [2e-9] * 16, rrwl_leads=[30e-12, -45e-12])
+    assert readout.wordline_skew(waves, accesses[0]) == pytest.approx(30e-12, abs=2e-12)
+    assert readout.wordline_skew(waves, accesses[1]) == pytest.approx(-45e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("leads", [[5e-12, 20e-12, -40e-12], [5e-12, -40e-12, 20e-12]])
+def test_access_figures_take_the_largest_skew(leads):
+    reads = [("r", 1, 0x0000), ("r", 2, 0xFFFF), ("r", 1, 0x0000)]
+    waves, accesses = macro_waves(reads, [2e-9] * 16, rrwl_leads=leads)
+    figures = readout.access_figures(waves, {"accesses": accesses})
+    assert figures["wl_skew_ps"] == pytest.approx(40.0, abs=2.0)
+
+
+def test_wordline_skew_needs_both_lines():
+    waves, accesses = macro_waves([("r", 1, 0x0000)], [2e-9] * 16)
+    del waves["v(xdut.rrwl)"]
+    with pytest.raises(readout.ReadoutError):
+        readout.wordline_skew(waves, accesses[0])
+    waves, accesses = macro_waves([("r", 1, 0x0000)], [2e-9] * 16)
+    waves["v(xdut.rwl1)"][:] = 0
+    with pytest.raises(readout.ReadoutError):
+        readout.wordline_skew(waves, accesses[0])
 
 
 def test_q_changes_in_writes():

@@ -161,9 +161,10 @@ def test_latched_bit_rejects_a_middle_level():
 
 # SLICE
 
-def test_slice_has_sixteen_amp_inputs_on_rblref():
+@pytest.mark.parametrize("low_voltage", [False, True])
+def test_slice_has_sixteen_amp_inputs_on_rblref(low_voltage):
     import sense as bench
-    text = bench.deck("header.spice", "cells.spice", VDD)
+    text = bench.deck("header.spice", "cells.spice", VDD, low_voltage)
     live = re.findall(r"^xd\d RBL\d RBLREF .* column$", text, re.M)
     others = re.findall(r"^xamp\d+ VDDA RBLREF .* senseamp$", text, re.M)
     assert len(live) + len(others) == 16
@@ -171,3 +172,15 @@ def test_slice_has_sixteen_amp_inputs_on_rblref():
     assert len(re.findall(r"^xrep\d+ .* replcell$", text, re.M)) == 16
     for column in (0, 1):
         assert len(re.findall(rf"^xc{column}r\d+ .* bitcell8t$", text, re.M)) == 16
+
+
+@pytest.mark.parametrize("low_voltage", [False, True])
+def test_slice_word_lines_come_from_the_decoder(low_voltage):
+    import sense as bench
+    text = bench.deck("header.spice", "cells.spice", VDD, low_voltage)
+    assert re.search(r"^xdec .*\n\+ RWL0 .*\n\+ .*\n\+ RRWL REPEN VDD 0 decoder$", text, re.M)
+    assert len(re.findall(r"^xo\d+ 0 RWL0 .* bitcell8t$", text, re.M)) == 14
+    mode = "VDD" if low_voltage else "0"
+    assert re.search(rf"^xlvbuf {mode} 0 0 VDD VDD LV ", text, re.M)
+    replica = re.findall(r"^xrep(\d+) (\S+) (\S+) RBLREP VDDA 0 replcell$", text, re.M)
+    assert [(w, d) for _, w, d in replica] == [("RRWL", "VDDA")] * 2 + [("RRWL", "REPEN")] * 8 + [("0", "VDDA")] * 6

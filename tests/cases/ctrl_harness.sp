@@ -116,7 +116,7 @@ meas tran ra0_rise_read trig v(clk) val=$&half rise=1 targ v(ra0) val=$&half td=
 meas tran act_clear_read trig v(done) val=$&half td=4n rise=1 targ v(act) val=$&half td=4n fall=1
 meas tran act_rise_write trig v(clk) val=$&half rise=3 targ v(act) val=$&half td=4n rise=2
 meas tran lv_rise_write trig v(clk) val=$&half rise=3 targ v(lv) val=$&half td=4n rise=1
-meas tran wd15_fall_write trig v(clk) val=$&half rise=3 targ v(wd15) val=$&half td=4n fall=1
+meas tran wd14_rise_write trig v(clk) val=$&half rise=3 targ v(wd14) val=$&half td=4n rise=1
 meas tran act_clear_write trig v(done) val=$&half td=4n rise=2 targ v(act) val=$&half td=4n fall=2
 meas tran act_rise_fast trig v(clk) val=$&half rise=4 targ v(act) val=$&half td=4n rise=3
 meas tran lv_fall_fast trig v(clk) val=$&half rise=4 targ v(lv) val=$&half td=4n fall=1

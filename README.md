@@ -8,7 +8,7 @@ and in a low-voltage mode (1.35 to 1.5 V) chosen by the MODE pin, both over 0 to
 Each single-ended read bitline is sensed differentially against one shared reference bitline,
 which half-current reference cells on the selected row discharge at half the rate of a conducting
 cell (dynamic reference-bitline sensing). A replica bitline sets the sense time, and MODE picks its
-load: six replica cells conduct in fast mode and two in low-voltage mode, so the swing at sense
+load: ten replica cells conduct in fast mode and two in low-voltage mode, so the swing at sense
 enable grows where variation is worst.
 
 ## Block diagram
@@ -20,9 +20,9 @@ enable grows where variation is worst.
    | ctrl (SV, cosim)  |---------->| decoder: gated 2-to-4 predecoders, NAND3 row  |
    | registers A D WE  |  act rd wr|  gates, inverter word-line drivers; replica   |
    | MODE; act cleared |---------->|  row through a copy of the same stages        |
-   | by done           |  lv       |  (RRWLB off in low-voltage mode)              |
+   | by done           |  lv       |  (REPEN off in low-voltage mode)              |
    +-------------------+---------->+-----------------------------------------------+
-      ^ done   | wd[15:0]                 | RWL[15:0] WWL[15:0] RRWLA RRWLB
+      ^ done   | wd[15:0]                 | RWL[15:0] WWL[15:0] RRWL REPEN
       |        |                          v
       |        |          +-------------------------------------------------------+
       |        |          | core: 16x16 bitcell8t | 16 refcell  | 16 replcell      |
@@ -43,20 +43,28 @@ enable grows where variation is worst.
 The 8T cell keeps its 6T core for hold and write alone: pull-up 0.42/0.15, pull-down and pass
 gate 0.64/0.15. Its read stack is two nfet_01v8_lvt devices of 0.84/0.45, the driver on QB and
 the access device on RWL, so a cell storing 0 discharges its read bitline. The reference cell has
-the same stack at half width with its driver on, and the replica cell the full stack with its
-driver on.
+four devices of the same size in series, two on RWL and two on VDDA, and draws 0.50 to 0.52 of a
+conducting cell's current over the corners. The replica cell has the bit cell's stack with its
+driver gate brought out: on VDDA in two rows, on REPEN (not `lv`) in eight, so that ten replica
+cells conduct in fast mode and two in low-voltage mode.
 
 A read starts at the clock edge. The control registers the request and raises `act`, which turns
 off the read-bitline precharge and, four gate stages later, opens the predecoders, so no row sees
-the old address. The selected read word line rises together with the replica word lines. When the
-replica bitline crosses the trip inverter, the `sae` buffer fires the sixteen sense amps. Each amp
-samples its read bitline and the shared reference bitline through CMOS transmission gates that
-open at `sae`, then regenerates into a set-reset latch that drives Q. The predecoders close at
-`sae`, so the read word line falls soon after sampling. `done`, taken from a branch matched to the
-`sae` buffer, clears `act`, and the bitlines precharge again only once `act` and `sae` are both
-low. A write drives the write bitlines from a cross-coupled driver and pulses the write word line
-through the same predecoders. It ends through the replica like a read, while `sae` stays low and
-Q holds.
+the old address. The selected read word line rises together with the replica word line RRWL,
+which comes through a copy of the read row path, gate for gate and load for load. When the replica
+bitline crosses the trip inverter, the read row gates close through `rden`, and four inverter
+stages later the `sae` buffer fires the sixteen sense amps. Each amp samples its read bitline and
+the shared reference bitline through CMOS transmission gates that open at `sae`, then regenerates
+into a set-reset latch that drives Q. The predecoders close at `sae`. `done`, taken from a branch
+matched to the `sae` buffer, clears `act`, and the bitlines precharge again only once `act` and
+`sae` are both low. A write drives the write bitlines from a cross-coupled driver and pulses the
+write word line through the same predecoders. It ends through the replica like a read, while
+`sae` stays low and Q holds. The control loads its write-data register only in writes.
+
+A read word line's load depends on the word, because an access gate over a conducting driver
+carries more channel charge. RRWL carries one dummy gate besides its ten replica cells, which
+puts it between the all-0 and all-1 words, and six gates with their channel on REPEN, which make
+up in low-voltage mode for the eight replica cells whose drivers are then off.
 
 Every read bitline, the reference bitline and the replica bitline carry the same sampling load:
 the reference bitline has sixteen amp inputs, and every other line one amp input and a dummy load
@@ -81,6 +89,29 @@ Q is unknown until the first read after power-up. `done` must fall before the ne
 which sets the shortest cycle: the benches use 8 ns in fast mode and 12 ns in low-voltage mode.
 The MCU changes the supply only while the macro is idle, with MODE set to 1 before VDD leaves the
 fast range.
+
+## Drawn core
+
+`layout/core.tcl` draws the bit cell, the reference cell and the replica cell in Magic on one
+pitch of 3.12 by 5.31 um, under the kit's ordinary logic rules, so that they tile by abutment:
+word lines run across on metal 1, bitlines down on metal 2, and the supply rails are shared
+between mirrored rows. The reference cell keeps the bit cell's 6T core and differs only in its
+read stack, and the replica cell differs only in its driver gate, so both see the same
+surroundings as a bit cell. The script tiles the core as 16 rows of 16 bit columns, the reference
+column and the replica column, framed by a row and a column of dummy cells on every side. RRWL
+and REPEN run on metal 3 over the replica column. Every port is labelled on metal in the top
+cell. `make layout` writes the GDS to `build/layout/`, and `make layout-png` draws
+`doc/core.png` from it with `layout/plot.py`.
+
+![Drawn core](doc/core.png)
+
+The whole-macro, sense, hold and write benches simulate the three leaf cells as extracted from
+this layout (capacitance only). `spice/core.sp` keeps as capacitors only what the leaf cells do
+not carry: each bitline's run through the dummy row to the array edge and the coupling between
+neighbouring cells, taken from the extracted core less the sum of its cells. The configuration
+`signoff/core.toml` (kind analog) judges the drawn core alone: DRC in both decks, LVS against
+`spice/core.sp` and the leaf schematics, extraction, and the reference column's current over a
+conducting bit cell's on the extracted core at tt, ss_cold and ff_hot.
 
 ## Results
 
@@ -131,8 +162,29 @@ listed here.
 | Corners | Every row without a `corners` list ran at all five corners of the locked file (tt, ss_cold, ff_hot, sf_cold, fs_hot), and both temperatures where the row asks for them. The sense rows ran at ss_cold and ff_hot, as the specification asks. |
 | Transistors | Every analog block in the whole-macro benches is a transistor netlist on the kit's devices: the leaf cells netlisted from `cells/` and the SPICE levels in `spice/`. The control is the one block that is not: it runs as RTL in d_cosim, and each of its inputs and outputs passes through a kit standard-cell buffer on its own supply. |
 | Figures from simulation | `benches/readout.py` reads the waveforms that the same ngspice run wrote; `benches/hold.py`, `write.py` and `sense.py` run ngspice on the netlist that signoff hands them, once a sample, and fail when a run fails or its output can't be read. |
-| Simulator settings | Every run has one ngspice thread, and the whole-macro decks use KLU and keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7 and device bypass. The leakage deck judges an idle average and runs with trtol 7 alone. |
-| Schematic or layout | Every figure comes from the schematic. No layout is drawn yet, so the access rows, which the specification states on the extracted array, are not yet judged there (listed in `signoff/pending`). |
+| Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass and a relative tolerance of 3e-3. The leakage deck judges an idle average and runs with trtol 7 alone. |
+| Schematic or layout | The bit cell, reference cell and replica cell are simulated as extracted from `layout/core.tcl` (capacitance only) in every bench of `signoff/tickselect.toml` that uses them, the access rows included, as the specification states them. The other cells and the SPICE levels are schematics with estimated wire loads. signoff words every row of this configuration "on the schematic", because its kind is `models`; the drawn core alone is judged in `signoff/core.toml`. |
+| Sense slice | The `sense` bench is a slice of the macro: two live columns of sixteen cells, fourteen more cells on the selected word line (all storing 0, the heaviest word), the reference and replica columns, sixteen amp inputs on RBLREF, and the decoder and timing netlists of the macro. The table below compares it with the macro. |
+
+### Sense slice against the macro
+
+The word-line lead is RWL less RRWL at half supply, rising, in picoseconds. The macro's figure is
+its read of the all-0 word (word 5), the word the slice reads, taken from the waveforms of
+`access_fast` and `access_lv`; the slice prints `wl_lead_ps`. Both come from `signoff sim` runs
+without mismatch on the committed netlists, with extracted leaf cells.
+
+| Corner | Mode | Macro lead | Slice lead |
+|---|---|---|---|
+| ss_cold, 1.62 V | fast | 5.3 | 16.3 |
+| ff_hot, 1.62 V | fast | 10.6 | 14.1 |
+| ss_cold, 1.35 V | low-voltage | 12.1 | 29.9 |
+| ff_hot, 1.35 V | low-voltage | 16.2 | 23.6 |
+
+The slice's read word line rises 4 to 18 ps later against RRWL than the macro's, so it samples a
+slightly smaller differential than the macro and errs on the safe side. At ss_cold, 1.62 V,
+with RBL0, RBLREF, `sae` and the amp's sampled nodes saved in the macro as well, `sae` rises 922 ps
+after RWL in the macro and 927 ps in the slice, and 0.3 ns after `sae` the two agree within 16 mV
+on RBL0, 3 mV on RBLREF and 4 mV on the sampled nodes.
 
 ## Sign-off
 
