@@ -208,9 +208,12 @@ calculations and which come from runs.
        against 2.9 ns in the first landing, because of the four inverters after the trip and the
        recharge of the dummy sampler on RBLREP. A late ``done`` loses the access.
      - moderate
-     - No change. Every access of the pattern and access benches runs back to back on the
-       bench cycle, so a lost access fails their bit counts. No row holds the margin itself.
-     - ``pattern_lv`` and ``access_lv`` at every corner; ``make crossings``
+     - At first no change, since every access of the pattern and access benches runs back to
+       back on the bench cycle, so a lost access fails their bit counts. The CI run then lost
+       every second access at tt and 1.2 V (stretch row ``checkerboard_1v2``), and RBLREP now
+       has two precharge devices. No row holds the margin itself.
+     - ``pattern_lv`` and ``access_lv`` at every corner; stretch row ``checkerboard_1v2``;
+       ``make crossings``
    * - R22
      - The sense slice held ``rd`` high from the start and read a word of mixed data, so it never
        saw R17 nor the all-0 word, and its RBLREF fell 0.50 of RBL0 at ``sae`` against 0.46 in

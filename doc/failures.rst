@@ -304,7 +304,8 @@ bench at tt, 1.8 V, 27 C.
   ``sae``: 7.63 pJ.
 - Attempt 3: one replica word line with the drivers on REPEN, as above: 7.20 pJ. After the
   low-voltage dummy gates, the second read-enable NOR2 and the dummy gates taken out of RRWL, the
-  read takes 7.18 pJ (extracted leaf cells).
+  read takes 7.18 pJ, and 7.20 pJ with the second RBLREP precharge device of a later entry
+  (extracted leaf cells).
 
 Operating point of the sense slice
 ----------------------------------
@@ -356,3 +357,17 @@ applied (sense slice, extracted leaf cells). A slip in the drawn reference cell 
 fault of ``signoff/core.toml``, which fails its LVS. The circuit fault of
 ``signoff/tickselect.toml`` is a patch to ``spice/column.sp`` that swaps the sense amp's inputs;
 with it the same row reads -1000 mV, the figure of a read that latches the wrong bit.
+
+Lost accesses at 1.2 V
+----------------------
+
+The clean-clone CI run of commit 49a0bae read 256 of 512 bits in the stretch row
+``checkerboard_1v2`` (``pattern_lv`` at tt with the low-voltage phase at 1.2 V, extracted leaf
+cells), where the first landing read all 512. Every second access had no word-line pulse: ``done``
+was still high at the next clock edge and held ``act`` clear, the case the review raised as R21.
+The four inverters between the trip and ``done`` and the heavier replica bitline had moved the
+fall of ``done`` late, and at 1.2 V the one precharge device restored RBLREP too slowly. RBLREP now
+has two precharge devices, which are off while it discharges, so the replica timing is unchanged.
+``pattern_lv`` at tt and 1.2 V then read 512 bits, and at ss_cold and 1.35 V 512 bits. The read
+energy went from 7.18 to 7.20 pJ. A run at ss_cold with the low-voltage phase at 1.2 V, which no
+row asks for, read 248 bits.

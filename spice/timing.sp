@@ -1,7 +1,10 @@
 .subckt timing RBLREP RBLREF ACT RD SAE DONE PCG TRIP VDD VDDA VSS
 
 * PRECHARGE
-xprerep RBLREP ACT VDDA rblpre
+* RBLREP falls to ground in every access, and one device restored it too late at 1.2 V for done
+* to fall within the 12 ns cycle, so it has two.
+xprerep0 RBLREP ACT VDDA rblpre
+xprerep1 RBLREP ACT VDDA rblpre
 xpreref RBLREF PCG VDDA rblpre
 xpcg ACT SAE PCG VDD VSS tim_pcg
 cpcg PCG VSS 15f         $ PCG across 16 columns
