@@ -159,8 +159,9 @@ calculations and which come from runs.
      - serious
      - ``.ic`` in place of writes that the access, energy and leakage benches do not judge,
        shorter leakage idle window, relative tolerance of 3e-3 in the pattern runs, KLU in the
-       sense slice.
-     - the run-time table of the README
+       sense slice, and no more runs at a time than memory holds. The clean-clone run of d689dc1
+       still cost 233 CPU minutes, so the budget is missed.
+     - the run-time table of the README; key ``ci_cpu_budget`` of ``signoff/pending``
    * - R16
      - Hand calculation and a run at ss_cold, 1.35 V with extracted leaf cells: with the drivers
        of eight replica cells off in low-voltage mode their access gates lose most of their

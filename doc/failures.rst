@@ -345,7 +345,15 @@ single-thread runs on a loaded machine. Every figure is from extracted leaf cell
   eight at a time would exceed the 23 GB of this machine. ``make signoff`` now runs as many at
   a time as there are cores, but no more than one for each 3.4 GB of memory (seven here).
 
-The totals of the final clean-clone run are in the README's run-time table.
+With all of these, the clean-clone CI run of commit d689dc1 cost 233 CPU minutes (sum of the
+wall times in the run folders, seven single-thread runs at a time): the pattern runs 114, the
+sense samples 67, the hold and write samples 28, the access runs 19 and the rest 6. The longest
+run took 704 s, within the 12 minutes allowed to one run. Against the run of 06ad889 the pattern
+runs went from 156 to 114 minutes and the access runs from 38 to 19, while the sense rows gained
+sixty fast-mode samples and every sense sample now carries the decoder, and the hold and write
+samples the extracted bit cell (1.1 s a sample against 0.7 s). The budget of 180 CPU minutes is
+missed and stands in ``signoff/pending``. What is left would have to come from the pattern runs
+themselves, whose cost is the matrix load of about 3,800 devices at every Newton iteration.
 
 Reference-cell fault lost with the extraction
 ---------------------------------------------

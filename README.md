@@ -115,42 +115,54 @@ conducting bit cell's on the extracted core at tt, ss_cold and ff_hot.
 
 ## Results
 
-Every figure below comes from one `make check` run in a clean clone of commit 4493d2d
-(2026-12-22), on the schematic: no layout is drawn yet. "Worst" is the worst value over the
-corners and samples that the row asks for, and "Where" names that corner. The logic, flow and
-model rows are not built yet and stand in `signoff/pending`, which CI prints.
+Every figure below comes from one `make check` run in a clean clone of commit d689dc1
+(2026-12-22). The bit cell, reference cell and replica cell are extracted from the drawn layout
+in every run, and everything above them is the SPICE netlist; the row of `signoff/core.toml` runs
+on the extracted core. signoff words the rows of `signoff/tickselect.toml` "on the schematic"
+because that configuration is of kind `models`. "Worst" is the worst value over the corners and
+samples that the row asks for, and "Where" names that corner. The model, logic and flow rows are
+not built yet and stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| `pattern_fast_typical` | at least 512 bits | 512 bits | tt | `pattern_fast` | met on the schematic |
-| `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | met on the schematic |
-| `pattern_fast` | at least 512 bits | 512 bits | tt | `pattern_fast` | met on the schematic |
-| `pattern_lv` | at least 512 bits | 512 bits | tt | `pattern_lv` | met on the schematic |
-| `access_fast` | at most 6 ns | 3.2945 ns | ss_cold vdd=1.62 | `access_fast` | met on the schematic |
-| `access_lv` | at most 20 ns | 6.4785 ns | ss_cold vdd=1.35 | `access_lv` | met on the schematic |
-| `sense_margin_d0_mean` | at least 0 mV | 295.27 mV | ff_hot vdd=1.35, mean of 100 samples | `sense` | met on the schematic |
-| `sense_margin_d0_spread` | at most 0.25 | 0.093795 | ss_cold vdd=1.35, sigma/mean of 100 samples | `sense` | met on the schematic |
-| `sense_margin_d1_mean` | at least 0 mV | 266.32 mV | ff_hot vdd=1.35, mean of 100 samples | `sense` | met on the schematic |
-| `sense_margin_d1_spread` | at most 0.25 | 0.084392 | ff_hot vdd=1.35, sigma/mean of 100 samples | `sense` | met on the schematic |
-| `hold_margin_mean` | at least 0 mV | 355.38 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples | `hold` | met on the schematic |
-| `hold_margin_spread` | at most 0.25 | 0.049807 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples | `hold` | met on the schematic |
-| `write_margin_mean` | at least 0 mV | 247 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples | `write` | met on the schematic |
-| `write_margin_spread` | at most 0.25 | 0.11963 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples | `write` | met on the schematic |
-| `read_energy` | at most 8 pJ | 7.9307 pJ | tt | `energy` | met on the schematic |
-| `array_leakage` | at most 1 nA | 3.0577 nA | tt temp=85 vdd=1.35 | `leakage` | missed on the schematic (stretch) |
-| `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | met on the schematic (stretch) |
-| `wordline_peak_fast` | at most 10 % | 0.78514 % | tt | `pattern_fast` | met on the schematic |
-| `wordline_peak_lv` | at most 10 % | 0.69628 % | ff_hot | `pattern_lv` | met on the schematic |
-| `q_hold_in_writes_fast` | at most 0 bits | 0 bits | tt | `pattern_fast` | met on the schematic |
-| `q_hold_in_writes_lv` | at most 0 bits | 0 bits | tt | `pattern_lv` | met on the schematic |
-| `replica_lv_slower` | at least 1.5 | 2.4393 | sf_cold vdd=1.35 | `access_lv` | met on the schematic |
-| `rblref_headroom` | at least 0 mV | 320.01 mV | ss_cold vdd=1.35 sample 44 | `sense` | met on the schematic |
-| `sense_nominal_d0` | at least 0 mV | 428.41 mV | ss_cold vdd=1.35 | `sense` | met on the schematic |
+| `pattern_fast_typical` | at least 512 bits | 512 bits | tt | `pattern_fast` | met |
+| `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | met |
+| `pattern_fast` | at least 512 bits | 512 bits | every corner | `pattern_fast` | met |
+| `pattern_lv` | at least 512 bits | 512 bits | every corner | `pattern_lv` | met |
+| `access_fast` | at most 6 ns | 4.0505 ns | ss_cold vdd=1.62 | `access_fast` | met |
+| `access_lv` | at most 20 ns | 8.7955 ns | ss_cold vdd=1.35 | `access_lv` | met |
+| `sense_margin_d0_mean` | at least 0 mV | 406.54 mV | ff_hot vdd=1.35, mean of 100 samples | `sense` | met |
+| `sense_margin_d0_spread` | at most 0.25 | 0.052587 | ff_hot vdd=1.35, sigma/mean of 100 samples | `sense` | met |
+| `sense_margin_d1_mean` | at least 0 mV | 340.53 mV | ff_hot vdd=1.35, mean of 100 samples | `sense` | met |
+| `sense_margin_d1_spread` | at most 0.25 | 0.056062 | ff_hot vdd=1.35, sigma/mean of 100 samples | `sense` | met |
+| `hold_margin_mean` | at least 0 mV | 355.59 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples | `hold` | met |
+| `hold_margin_spread` | at most 0.25 | 0.045305 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples | `hold` | met |
+| `write_margin_mean` | at least 0 mV | 241.27 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples | `write` | met |
+| `write_margin_spread` | at most 0.25 | 0.11577 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples | `write` | met |
+| `read_energy` | at most 8 pJ | 7.1977 pJ | tt | `energy` | met |
+| `array_leakage` | at most 1 nA | 2.9905 nA | tt temp=85 vdd=1.35 | `leakage` | missed (stretch) |
+| `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | met (stretch) |
+| `wordline_peak_fast` | at most 10 % | 0.77401 % | ff_hot | `pattern_fast` | met |
+| `wordline_peak_lv` | at most 10 % | 0.77401 % | ff_hot | `pattern_lv` | met |
+| `q_hold_in_writes_fast` | at most 0 bits | 0 bits | every corner | `pattern_fast` | met |
+| `q_hold_in_writes_lv` | at most 0 bits | 0 bits | every corner | `pattern_lv` | met |
+| `replica_skew_fast` | at most 50 ps | 17.542 ps | sf_cold vdd=1.62 | `access_fast` | met |
+| `replica_skew_lv` | at most 50 ps | 24.884 ps | sf_cold vdd=1.35 | `access_lv` | met |
+| `sense_fast_margin_d0_mean` | at least 0 mV | 208.11 mV | ff_hot vdd=1.62, mean of 30 samples | `sense` | met |
+| `sense_fast_margin_d0_spread` | at most 0.25 | 0.10236 | ff_hot vdd=1.62, sigma/mean of 30 samples | `sense` | met |
+| `sense_fast_margin_d1_mean` | at least 0 mV | 183.10 mV | ff_hot vdd=1.62, mean of 30 samples | `sense` | met |
+| `sense_fast_margin_d1_spread` | at most 0.25 | 0.11497 | ff_hot vdd=1.62, sigma/mean of 30 samples | `sense` | met |
+| `replica_lv_slower` | at least 1.5 | 2.8908 | sf_cold vdd=1.35 | `access_lv` | met |
+| `rblref_headroom` | at least 0 mV | 129.66 mV | ss_cold vdd=1.35 sample 39 | `sense` | met |
+| `sense_nominal_d0` | at least 0 mV | 599.63 mV | ss_cold vdd=1.35 | `sense` | met |
+| `reference_over_bit` (`signoff/core.toml`) | 0.4 to 0.6 | 0.5173 to 0.5252 | tt, ss_cold, ff_hot | `core_refratio` | met on the extracted core |
 
 The margin rows print the excess over the specification's limit, so a mean of at least 0 together
 with a sigma over mean of at most 0.25 states that mean less 4 sigma meets the limit. The
 stretch row `array_leakage` is missed: the idle current is dominated by the periphery on VDD
-(0.66 uA against 0.12 uA on VDDA in that run).
+(0.66 uA against 0.10 uA on VDDA in the same run). Both planted faults were caught in the same run: `amp_inputs_swapped` fails
+`sense_nominal_d0`, and `refcell_stack_one_pair` fails the LVS of the reference cell in
+`signoff/core.toml`.
 
 ## What the runs are made of
 
@@ -213,59 +225,65 @@ pytest suite in `tests/`, then runs `signoff run` on every configuration in `sig
 ## Run times
 
 The run times below come from the same clean-clone run. Each entry is the wall time of the
-bench's runs at that corner, taken from the run folders that signoff writes; every run is one
-ngspice thread and eight ran at a time on eight cores, so the times stand close to CPU time.
+bench's runs at that corner, taken from the run folders that signoff writes. Every run is one
+ngspice thread, and seven ran at a time on eight cores (`make signoff` allows one run for each
+3.4 GB of memory), so the times stand close to CPU time.
 
 | Bench | Corner | Runs | Seconds |
 |---|---|---|---|
-| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 164 |
-| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 170 |
-| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 173 |
-| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 174 |
-| `access_fast` | tt, vdd = 1.62 V | 1 | 177 |
-| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 218 |
-| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 210 |
-| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 230 |
-| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 231 |
-| `access_lv` | tt, vdd = 1.35 V | 1 | 222 |
-| `energy` | tt | 1 | 139 |
-| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 73 (0.7 a sample) |
-| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 80 (0.8 a sample) |
-| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 79 (0.8 a sample) |
-| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 71 (0.7 a sample) |
-| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 69 (0.7 a sample) |
-| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 330 |
-| `pattern_fast` | ff_hot | 1 | 692 |
-| `pattern_fast` | fs_hot | 1 | 593 |
-| `pattern_fast` | sf_cold | 1 | 681 |
-| `pattern_fast` | ss_cold | 1 | 629 |
-| `pattern_fast` | tt | 1 | 662 |
-| `pattern_lv` | ff_hot | 1 | 790 |
-| `pattern_lv` | fs_hot | 1 | 733 |
-| `pattern_lv` | sf_cold | 1 | 767 |
-| `pattern_lv` | ss_cold | 1 | 723 |
-| `pattern_lv` | tt | 1 | 771 |
-| `pattern_lv` | tt, vlv = 1.2 V | 1 | 699 |
-| `sense` | ff_hot, vdd = 1.35 V | 100 | 1078 (10.8 a sample) |
-| `sense` | ss_cold, vdd = 1.35 V | 101 | 1166 (11.5 a sample) |
-| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 67 (0.7 a sample) |
-| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 55 (0.6 a sample) |
-| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 57 (0.6 a sample) |
-| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 56 (0.6 a sample) |
-| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
-| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 62 (0.6 a sample) |
-| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 70 (0.7 a sample) |
-| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 67 (0.7 a sample) |
-| `write` | tt, 0 C, vdd = 1.35 V | 100 | 72 (0.7 a sample) |
-| `write` | tt, 85 C, vdd = 1.35 V | 100 | 70 (0.7 a sample) |
+| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 83 |
+| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 73 |
+| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 99 |
+| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 87 |
+| `access_fast` | tt, vdd = 1.62 V | 1 | 97 |
+| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 172 |
+| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 118 |
+| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 149 |
+| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 139 |
+| `access_lv` | tt, vdd = 1.35 V | 1 | 133 |
+| `energy` | tt | 1 | 123 |
+| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 109 (1.1 a sample) |
+| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 107 (1.1 a sample) |
+| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 100 (1.0 a sample) |
+| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 115 (1.1 a sample) |
+| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 116 (1.2 a sample) |
+| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 146 |
+| `pattern_fast` | ff_hot | 1 | 528 |
+| `pattern_fast` | fs_hot | 1 | 527 |
+| `pattern_fast` | sf_cold | 1 | 562 |
+| `pattern_fast` | ss_cold | 1 | 564 |
+| `pattern_fast` | tt | 1 | 550 |
+| `pattern_lv` | ff_hot | 1 | 663 |
+| `pattern_lv` | fs_hot | 1 | 669 |
+| `pattern_lv` | sf_cold | 1 | 678 |
+| `pattern_lv` | ss_cold | 1 | 703 |
+| `pattern_lv` | tt | 1 | 704 |
+| `pattern_lv` | tt, vlv = 1.2 V | 1 | 662 |
+| `sense` | ff_hot, vdd = 1.35 V | 100 | 1459 (14.6 a sample) |
+| `sense` | ff_hot, vdd = 1.62 V | 30 | 382 (12.7 a sample) |
+| `sense` | ss_cold, vdd = 1.35 V | 101 | 1660 (16.4 a sample) |
+| `sense` | ss_cold, vdd = 1.62 V | 30 | 494 (16.5 a sample) |
+| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 122 (1.2 a sample) |
+| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 117 (1.2 a sample) |
+| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 110 (1.1 a sample) |
+| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 110 (1.1 a sample) |
+| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 111 (1.1 a sample) |
+| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
+| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 115 (1.2 a sample) |
+| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 113 (1.1 a sample) |
+| `write` | tt, 0 C, vdd = 1.35 V | 100 | 108 (1.1 a sample) |
+| `write` | tt, 85 C, vdd = 1.35 V | 100 | 113 (1.1 a sample) |
+| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 33 |
+| `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 30 |
+| `core_refratio` (`signoff/core.toml`) | tt | 1 | 28 |
 
-All runs together took about 224 CPU minutes. The whole of `.ci/run`, with the pytest suite and
-the planted fault, took 37 min 47 s of wall time. Only the hold and write samples are within the
-plan's budgets (1 s a sample). A pattern run took up to 13 minutes (budget 8), a sense sample
-11.5 s on average at ss_cold (budget 10), an access run up to 4 minutes, the energy run 2.3 and
-the leakage run 5.5 (budget 2 for any other run), and the whole CI 38 minutes (aim 30). The
-previous clean-clone run, on another machine, gave whole-macro run times several times shorter,
-so these figures hold for this machine.
+All runs together took about 233 CPU minutes (13,998 s), against a budget of 180, and the
+longest single run 704 s (`pattern_lv` at tt), within 12 minutes. The planted faults' reruns
+took 19 s and 5 s more. The whole of `.ci/run`, with the pytest suite, took 39 min 23 s of wall
+time. The budget of 180 CPU minutes is missed and stands in `signoff/pending` (key
+`ci_cpu_budget`): the pattern runs take 114 minutes, the sense samples 67 and the hold and write
+samples 28. On a two-core machine the sign-off alone would take about 117 minutes, at the edge of
+CI's 120. The steps taken and their figures are in `doc/failures.rst`.
 
 ## Files
 
@@ -277,4 +295,5 @@ so these figures hold for this machine.
 | `benches/` | ngspice decks, the stimulus writer and the command benches |
 | `margins/` | hold, write and sense margin measurement |
 | `tests/` | pytest suite, its inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review table and design failures |
+| `layout/` | Magic Tcl script of the drawn core and the script that plots it |
+| `doc/` | design review table, design failures, crossings and the core plot |
