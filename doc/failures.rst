@@ -280,10 +280,11 @@ than a read bitline (12 fF along the amps), and the reference pair of half-width
 because the narrow devices have the higher threshold. The reference cell is now four full-width
 devices in series, two on RWL and two on VDDA, which draw 0.50 to 0.52 of the cell current over
 the corners (DC, schematic). On the extracted core, row ``reference_over_bit`` of
-``signoff/core.toml`` reads 0.517 to 0.525. In the sense slice (nominal, extracted leaf cells) the
-sampled differentials are now 264 and 245 mV at ss_cold, 1.62 V and 212 and 183 mV at ff_hot,
-1.62 V, reading 0 and 1. In low-voltage mode reading 1 still trails, at 603 against 438 mV at
-ss_cold, 1.35 V, because the fifteen cells storing 0 on a line read as 1 leak into it.
+``signoff/core.toml`` reads 0.517 to 0.525. In the clean-clone CI run of commit d689dc1 (sense
+slice, extracted leaf cells) the mean sense margins reading 0 and 1 are 263 and 246 mV at
+ss_cold, 1.62 V and 208 and 183 mV at ff_hot, 1.62 V (30 samples each). In low-voltage mode
+reading 1 still trails, at 597 against 436 mV at ss_cold, 1.35 V (100 samples), because the
+fifteen cells storing 0 on a line read as 1 leak into it.
 
 Read energy on the worst read
 -----------------------------
@@ -352,8 +353,10 @@ run took 704 s, within the 12 minutes allowed to one run. Against the run of 06a
 runs went from 156 to 114 minutes and the access runs from 38 to 19, while the sense rows gained
 sixty fast-mode samples and every sense sample now carries the decoder, and the hold and write
 samples the extracted bit cell (1.1 s a sample against 0.7 s). The budget of 180 CPU minutes is
-missed and stands in ``signoff/pending``. What is left would have to come from the pattern runs
-themselves, whose cost is the matrix load of about 3,800 devices at every Newton iteration.
+missed and stands in ``signoff/pending``. A second clean-clone run, of commit 8d03cf7 with the
+same netlists, cost 216 CPU minutes, but its ``pattern_lv`` run at ss_cold took 730 s, over the
+12 minutes allowed to one run. What is left would have to come from the pattern runs themselves,
+whose cost is the matrix load of about 3,800 devices at every Newton iteration.
 
 Reference-cell fault lost with the extraction
 ---------------------------------------------

@@ -283,7 +283,10 @@ took 19 s and 5 s more. The whole of `.ci/run`, with the pytest suite, took 39 m
 time. The budget of 180 CPU minutes is missed and stands in `signoff/pending` (key
 `ci_cpu_budget`): the pattern runs take 114 minutes, the sense samples 67 and the hold and write
 samples 28. On a two-core machine the sign-off alone would take about 117 minutes, at the edge of
-CI's 120. The steps taken and their figures are in `doc/failures.rst`.
+CI's 120. A second clean-clone run, of commit 8d03cf7 with the same netlists and benches, took
+216 CPU minutes and 36 min 27 s of wall time, but its longest run, `pattern_lv` at ss_cold, took
+730 s, over the 12 minutes allowed to one run. The steps taken and their figures are in
+`doc/failures.rst`.
 
 ## Files
 
