@@ -184,7 +184,7 @@ The word-line lead is RWL less RRWL at half supply, rising, in picoseconds. The 
 its read of the all-0 word (word 5), the word the slice reads, taken from the waveforms of
 `access_fast` and `access_lv`; the slice prints `wl_lead_ps`. Both come from `signoff sim` runs
 without mismatch on the netlists of commit 49a0bae, with extracted leaf cells. The second RBLREP
-precharge device of d689dc1 acts only after the trip and leaves these figures alone.
+precharge device of d689dc1 is off during a read, and this table was not run again with it.
 
 | Corner | Mode | Macro lead | Slice lead |
 |---|---|---|---|
