@@ -142,13 +142,13 @@ calculations and which come from runs.
        pair drew 0.415 to 0.50 of the cell current over the corners.
      - moderate
      - Four full-width devices in series in the reference cell, 0.50 to 0.52 of the cell
-       current over the corners.
+       current over the corners (DC, schematic, a one-off deck).
      - ``sense`` rows in both modes; row ``reference_over_bit`` of ``signoff/core.toml`` on the
        extracted core
    * - R14
      - The energy bench's read changed one address bit and no D pin. Words 8 and 7 with every
-       address bit, D pin and Q output changing took 8.25 pJ on the schematic, against 7.93 pJ
-       for the bench's own read, over the 8 pJ limit.
+       address bit, D pin and Q output changing took 8.25 pJ in the ``energy`` bench at tt on the
+       schematic, against 7.93 pJ for the bench's own read, over the 8 pJ limit.
      - serious
      - The bench reads that worst case. ``wd`` is loaded only in writes. The read rows close at
        the trip, and the sampler PMOS are standard-Vt at minimum length.
@@ -200,9 +200,10 @@ calculations and which come from runs.
        0.85 V, and at that corner the sampled RBLREF node lags the line (0.97 against 0.82 V).
        The lag follows the PMOS threshold, about 25 mV sigma (hand estimate).
      - moderate
-     - No change. The 100-sample run at ss_cold, 1.35 V (extracted leaf cells), in which the
-       sampler devices take their mismatch, gave margins of 597 and 435 mV with a sigma over mean
-       of 0.050 and 0.045, and a least RBLREF headroom of 130 mV.
+     - No change. In the clean-clone CI run of d689dc1 (extracted leaf cells) the 100 samples at
+       ss_cold, 1.35 V, in which the sampler devices take their mismatch, gave mean margins of
+       597 and 436 mV with a sigma over mean of 0.052 and 0.051, and a least RBLREF headroom of
+       130 mV.
      - ``sense`` rows at ss_cold and ff_hot; row ``rblref_headroom``
    * - R21
      - Run at ss_cold, 1.35 V: ``done`` falls 1.14 ns before the next clock of the 12 ns cycle,
@@ -216,9 +217,9 @@ calculations and which come from runs.
      - ``pattern_lv`` and ``access_lv`` at every corner; stretch row ``checkerboard_1v2``;
        ``make crossings``
    * - R22
-     - The sense slice held ``rd`` high from the start and read a word of mixed data, so it never
-       saw R17 nor the all-0 word, and its RBLREF fell 0.50 of RBL0 at ``sae`` against 0.46 in
-       the macro.
+     - Reviewer's runs at ss_cold, 1.62 V with extracted leaf cells: the sense slice held ``rd``
+       high from the start and read a word of mixed data, so it never saw R17 nor the all-0
+       word, and its RBLREF fell 0.50 of RBL0 at ``sae`` against 0.46 in the macro.
      - moderate
      - The slice's other fourteen cells on RWL0 store 0, the heaviest word, and ``rd`` rises
        with ``act``. Its word-line lead is compared with the macro's all-0 read at four corners

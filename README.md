@@ -44,7 +44,8 @@ The 8T cell keeps its 6T core for hold and write alone: pull-up 0.42/0.15, pull-
 gate 0.64/0.15. Its read stack is two nfet_01v8_lvt devices of 0.84/0.45, the driver on QB and
 the access device on RWL, so a cell storing 0 discharges its read bitline. The reference cell has
 four devices of the same size in series, two on RWL and two on VDDA, and draws 0.50 to 0.52 of a
-conducting cell's current over the corners. The replica cell has the bit cell's stack with its
+conducting cell's current over the corners (DC, schematic, a one-off deck; 0.517 to 0.525 on the
+extracted core in `core_refratio` of the CI run of d689dc1). The replica cell has the bit cell's stack with its
 driver gate brought out: on VDDA in two rows, on REPEN (not `lv`) in eight, so that ten replica
 cells conduct in fast mode and two in low-voltage mode.
 
