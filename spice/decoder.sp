@@ -15,7 +15,7 @@ xat3 ra3_b ra3_t VDD VSS dec_inv
 
 * PREDECODE ENABLE
 * Four stages against the address buffers' two, so no predecoded line rises on the old address.
-* The row predecoders close at sae, so a read word line falls as soon as the amps have sampled.
+* The row predecoders close at sae too, behind the read rows, which close at the trip.
 * The replica predecoders hang on the same row_en, so the replica row opens and closes with the
 * read row; RBLREP stays low after its word line falls, because it precharges on act alone.
 xen1 ACT act1 VDD VSS dec_inv
@@ -53,10 +53,9 @@ xipb3 pb3_b pb3 VDD VSS dec_pinv
 Cpb3 pb3 VSS 8f  $ wire across the 16 rows
 
 * READ ENABLE
-* The read rows close at the replica trip, ahead of sae, so the read bitlines stop falling at
-* the level the amps sample and the sampled nodes keep it after the gates open. Two NOR2s in
-* parallel bring rden up before the predecoded lines on a read after a write or reset; one left
-* the row gates waiting on rden at ss and 1.35 V.
+* The read rows close at the replica trip, ahead of sae, so the read bitlines stop falling soon
+* after the amps sample. Two NOR2s in parallel bring rden up before the predecoded lines on a
+* read after a write or reset; one left the row gates waiting on rden at ss and 1.35 V.
 xrdb RD rd_b VDD VSS dec_inv
 xrden0 rd_b TRIP rden VDD VSS dec_nor2
 xrden1 rd_b TRIP rden VDD VSS dec_nor2

@@ -22,8 +22,9 @@ crblref RBLREF VSS 12f   $ RBLREF along the 16 amps
 * SENSE ENABLE AND DONE
 xtrip RBLREP TRIP VDD VSS tim_trip
 
-* The read rows close straight from TRIP. Four stages hold sae and done back until the read
-* word line has fallen, so the amps sample bitlines that no longer move.
+* The read rows close straight from TRIP. Four stages hold sae and done back while the read
+* word line falls, so the amps sample as it passes about half supply and the bitlines stop soon
+* after.
 xdly0 TRIP trip0 VDD VSS dec_inv
 xdly1 trip0 trip1 VDD VSS dec_inv
 xdly2 trip1 trip2 VDD VSS dec_inv
