@@ -5,9 +5,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 
-.PHONY: all cells rtl stim test check signoff clean
+.PHONY: all cells rtl model stim test check signoff clean
 
-all: cells rtl stim
+all: cells rtl model stim
 
 cells: $(CELL_NETLISTS)
 
@@ -24,6 +24,13 @@ rtl: $(BUILD)/rtl/ctrl_cosim.vvp
 $(BUILD)/rtl/ctrl_cosim.vvp: rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o $@ $^
+
+# The benches compile the model themselves; this build only catches a broken model early
+model: $(BUILD)/model/patterns.vvp
+
+$(BUILD)/model/patterns.vvp: rtl/tickselect_ctrl.sv model/tickselect.sv model/patterns.sv
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -Wall -Wno-timescale -s patterns -o $@ $^
 
 stim: $(BUILD)/stim/pattern_fast.json
 
@@ -75,5 +82,27 @@ crossings: all layout
 
 check: test signoff
 
+# The typical parameters that the logic bench reads come from the march bench's block runs at tt
+.PHONY: model-params
+
+model-params: all layout
+	signoff sim signoff/tickselect.toml march --corner tt --out $(BUILD)/model-params
+	{ echo "# typical-corner parameters of the real-number model, written by benches/blocks.py in the block"; \
+	  echo "# runs of the march bench at tt (make model-params); the logic bench reads them"; \
+	  grep -v '^# model parameters' $(BUILD)/model-params/spec/march/tt/params.txt; } >model/typical.params
+
 clean:
 	rm -rf $(BUILD)
+
+# Datasheet runs, plots and rows, outside CI. The runs take about 40 minutes with at most three
+# at a time, and the plots need matplotlib for $PYTHON_EXE or python3.
+.PHONY: datasheet-runs datasheet-plots datasheet-rows
+
+datasheet-runs: all layout
+	python3 doc/plots/record.py
+
+datasheet-plots:
+	$${PYTHON_EXE:-python3} doc/plots/plot.py
+
+datasheet-rows:
+	python3 doc/plots/rows.py

@@ -6,7 +6,8 @@ EDGE = 0.1e-9
 RESET = 5e-9
 START = 10e-9
 PERIOD = {"fast": 8e-9, "lv": 12e-9}
-RAMP = 50e-9
+RAMP = 20e-9
+SETTLE = 10e-9
 PINS = ["CLK", "RST_N", "CE", "WE", "MODE"] + ["A%d" % i for i in range(4)] + ["D%d" % i for i in range(16)]
 CHECKER = (0x5555, 0xAAAA)
 
@@ -29,6 +30,10 @@ def plan(bench):
         steps += [("r", a, checkerboard(a), "lv") for a in range(16)]
         steps += [("w", a, checkerboard(a, True), "lv") for a in range(16)]
         steps += [("r", a, checkerboard(a, True), "lv") for a in range(16)]
+    elif bench in ("model_fast", "model_lv"):
+        # the access reads of one mode, each at its own supply, for the model bench
+        mode = bench[len("model_"):]
+        steps += [("r", 5, 0x0000, mode), ("r", 10, 0xFFFF, mode)]
     elif bench in ("access_fast", "access_lv"):
         mode = "fast" if bench == "access_fast" else "lv"
         steps += [("r", 5, 0x0000, mode), ("r", 10, 0xFFFF, mode)]
@@ -48,7 +53,7 @@ def plan(bench):
 
 def preload(bench):
     """Words stored and Q held at the start of a bench that does not judge writing them."""
-    if bench in ("access_fast", "access_lv"):
+    if bench in ("access_fast", "access_lv", "model_fast", "model_lv"):
         return {5: 0x0000, 10: 0xFFFF}, 0xFFFF
     if bench == "energy":
         return {8: 0xFFFF, 7: 0x0000}, 0x0000
@@ -104,14 +109,14 @@ def build(bench):
         if kind == "ramp":
             # MODE goes to 1 before the supply leaves the fast range; no clock during the ramp
             waves["MODE"].set(t, 1, rail)
-            t += 20e-9
+            t += SETTLE
             supply += [(t, "vdd"), (t + RAMP, "vlv")]
             for pin in PINS:
                 last = waves[pin].points[-1]
                 if last[1]:
                     waves[pin].points += [(t, 1, "vdd"), (t + RAMP, 1, "vlv")]
             rail = "vlv"
-            t += RAMP + 20e-9
+            t += RAMP + SETTLE
             continue
         # access_lv stays at the low-voltage supply, so its fast-mode reads keep the slower cycle
         period = PERIOD["lv"] if bench == "access_lv" else PERIOD[mode]
@@ -157,7 +162,8 @@ def main(argv):
         sys.exit("usage: stimulus.py OUTDIR")
     out = argv[1]
     os.makedirs(out, exist_ok=True)
-    for bench in ("pattern_fast", "pattern_lv", "access_fast", "access_lv", "energy", "leakage"):
+    for bench in ("pattern_fast", "pattern_lv", "access_fast", "access_lv", "energy", "leakage",
+                  "model_fast", "model_lv"):
         text, meta = build(bench)
         with open(os.path.join(out, bench + ".sp"), "w") as f:
             f.write(text)

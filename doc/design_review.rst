@@ -102,10 +102,9 @@ calculations and which come from runs.
      - serious
      - The benches give every control output exactly the same delay, which is the worst skew
        allowed once the routed control is constrained so that ``act`` never leads ``ra``, ``rd``,
-       ``wr``, ``lv`` and ``wd``. That constraint belongs to the flow script, which is not built
-       yet.
-     - ``pattern_fast`` and ``pattern_lv`` at every corner; the constraint is listed in
-       ``signoff/pending`` with the flow
+       ``wr``, ``lv`` and ``wd``. The flow script holds the routed control to that constraint.
+     - ``pattern_fast`` and ``pattern_lv`` at every corner; rows ``logic_act_lag_slow`` and
+       ``logic_act_lag_fast`` of the flow
    * - S2
      - The sense margin rows improve as the amplifier inputs starve, so a sample whose amp
        resolves late can pass while its read fails.

@@ -382,3 +382,83 @@ has two precharge devices, which are off while it discharges, so the replica tim
 ``pattern_lv`` at tt and 1.2 V then read 512 bits, and at ss_cold and 1.35 V 512 bits. The read
 energy went from 7.18 to 7.20 pJ. A run at ss_cold with the low-voltage phase at 1.2 V, which no
 row asks for, read 248 bits.
+
+Model short of the transistors in low-voltage mode
+--------------------------------------------------
+
+The first cut of the real-number model read words 5 and 10 at tt in 2.897 ns (fast mode, 1.8 V)
+and 5.893 ns (low-voltage mode, 1.4 V), against 3.047 ns and 6.543 ns on the whole macro with
+extracted leaf cells (a ``model`` bench run outside CI), errors of 4.9 % and 9.9 %. Timing the
+same runs stage by stage showed three causes.
+
+- The model took ``sae`` from the moment RBLREP crossed the trip inverter's DC switching level,
+  but TRIP reaches half supply 0.13 ns (fast) and 0.58 ns (low-voltage) later on the slow replica
+  edge.
+- The cells started to conduct as a step at the word line's half-supply point, while the word
+  line takes 0.26 to 0.40 ns to rise, so RBLREP reached the trip level 23 ps (fast) and 120 ps
+  (low-voltage) early.
+- One sae-to-Q delay served every bit, while a Q falling to 0 takes 0.45 to 0.98 ns and one
+  rising to 1 only 0.30 to 0.48 ns.
+
+The model now adds the trip inverter's delay, drives the cells through a straight word-line edge
+with the current scaled by a DC sweep of the word-line voltage, and moves each Q bit on the delay
+of its own value. On the block parameters of a ``march`` run at tt the model read 3.077 ns and
+6.563 ns against the same transistor figures, 1.0 % and 0.3 % (model against schematic with
+extracted leaf cells).
+
+Model access overtaken by its own reset
+---------------------------------------
+
+The logic bench reset the control 0.5 ns into a low-voltage read. The model scheduled the
+outputs' fall on the fast delay (1.14 ns), because the reset had cleared ``lv``, ahead of the
+rise still pending on the low-voltage delay (2.22 ns), so ``act`` rose last and stayed high, the
+read ran to the end, and ``done`` then held ``act`` clear through the next edges. The bench
+counted 11 failures. Each output change now cancels any change still in flight, and ``done``
+wakes the output process, so the reset wins. The control harness of the transistor benches
+(``rtl/ctrl_cosim.sv``) scheduled its outputs the same way and is changed alike, although no
+transistor bench resets in the middle of an access. The logic bench then counted 0 failures.
+
+Icarus and the parameter file
+-----------------------------
+
+The model first read ``name_mode`` keys with string methods and a ``case`` on strings. Icarus 13
+compiled both, then failed at run time (``substr`` undefined, a width mismatch in the ``case``).
+The file now gives each parameter's mode and table point as numbers, and the model compares the
+names with ``==``.
+
+Routed control slower than the benches' allowances
+--------------------------------------------------
+
+The transistor benches give the control 1.0 ns (fast mode) and 2.0 ns (low-voltage mode) from
+CLK to every output, after review case R9. The first routed control (``flow/run.py``, OpenSTA
+with a 5 % derate) needed 2.57 ns at ss_n40C_1v60 and 5.17 ns at ss_n40C_1v35, so the slow setup
+slack was -3.17 ns. The path was the CLK port (0.15 ns), two clock buffers (0.61 ns), the flop
+(0.80 ns), the buffers that hold ``act`` behind the request outputs (0.78 ns) and the port
+buffer (0.24 ns). The kit's dfrtp_1 alone takes about 1.02 ns at 1v60 and 2.10 ns at 1v35 with
+the derate, so no setting of the flow can meet the allowances. The libraries are at -40 C, the
+coldest the kit has at ss, while the specification ends at 0 C.
+
+- Attempt 1: clock tree from clkbuf_4 and clkbuf_8 only, and the lag check moved from the port
+  buffer's input to its output: -3.17 ns (0.06 ns and 0.15 to 0.29 ns gained).
+- Attempt 2: ``done`` clears ``act`` through a gate after the flop, so the fall of ``act`` skips
+  the lag buffers. The clear went from 2.44 to 1.27 ns (1v60) and from 5.25 to 2.70 ns (1v35),
+  but the hold repair that holds ``act`` back now overshoots, and the slack fell to -3.76 ns. The
+  gate is kept, because the clear sets how soon ``done`` falls and so the shortest cycle.
+- Attempt 3: a clock tree of one level, tried by hand on the placed design. The tree builder
+  still split the flops into two clusters and gave 0.84 to 0.93 ns of insertion delay, worse than
+  before, so it was not kept.
+
+The row ``logic_setup_slow`` stays open in ``signoff/pending``. The transistor benches keep the
+allowances, so their access times and cycles assume a control faster than the kit's cells at
+ss_n40C. The datasheet says so.
+
+Flow constraints that were silently lost
+----------------------------------------
+
+- ``set_data_check`` between two ports is ignored by OpenSTA, and a data check added after
+  timing is never an endpoint, so the first act-lag check repaired nothing. The checks now end at
+  pins inside the design and are set before the clock tree is built.
+- A false path from the clock to the fall of ``act`` also covered ``done``, whose input delay is
+  launched by the clock. It now starts at the registers.
+- OpenSTA skips the flops' clear arcs by default, so the ``act`` clear figure enables them for
+  its own measurement alone.

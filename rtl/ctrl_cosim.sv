@@ -51,16 +51,25 @@ module ctrl_cosim (
 
   // OUTPUT DELAYS
   // The registers of one edge update in no set order, so the #0 waits until all of them have
-  // before the new lv picks the delay. Every output then moves on exactly the same delay.
-  realtime delay;
+  // before the new lv picks the delay. Every output then moves on exactly the same delay. A
+  // change cancels any change still in flight, so a reset early in a low-voltage access, on the
+  // shorter fast delay, is not overtaken by the access it ends.
+  realtime     delay;
+  int unsigned changes = 0;
 
   always begin
-    @(state);
+    @(state or posedge done);
     #0;
-    delay = state[3] ? LV_DELAY : FAST_DELAY;
-    drive[1:23] <= #(delay) state[1:23];
-    if (!state[0] && done) drive[0] <= #(CLEAR_DELAY) 1'b0;
-    else                   drive[0] <= #(delay) state[0];
+    changes++;
+    // done clears act alone, long after the edge's changes have settled
+    if (!state[0] && done) delay = CLEAR_DELAY;
+    else                   delay = state[3] ? LV_DELAY : FAST_DELAY;
+    fork settle(changes, state, delay); join_none
   end
+
+  task automatic settle(input int unsigned change, input logic [0:23] outputs, input realtime wait_ns);
+    #(wait_ns);
+    if (change == changes) drive = outputs;
+  endtask
 
 endmodule

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+DESIGN = "tickselect_ctrl"
+PLATFORM = "sky130hd"
+
+# tag, Liberty file, bench mode, corner of the figures
+LIBRARIES = [
+    ("ss_1v60", "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast", "slow"),
+    ("ss_1v35", "sky130_fd_sc_hd__ss_n40C_1v35.lib", "lv", "slow"),
+    ("ff_1v95", "sky130_fd_sc_hd__ff_n40C_1v95.lib", "fast", "fast"),
+]
+
+
+class FlowError(Exception):
+    pass
+
+
+def need_file(path):
+    if not Path(path).is_file():
+        raise FlowError("missing file %s" % path)
+    return Path(path)
+
+
+def need_tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise FlowError("%s is not on PATH" % name)
+    return path
+
+
+def run(command, log, env):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env,
+                                cwd=ROOT)
+    if result.returncode != 0:
+        tail = Path(log).read_text(errors="replace").splitlines()[-20:]
+        raise FlowError("%s exited with %d (%s):\n%s"
+                        % (command[0], result.returncode, log, "\n".join(tail)))
+    return Path(log).read_text(errors="replace")
+
+
+def read_number(pattern, text, what):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if not found:
+        raise FlowError("no %s found" % what)
+    return found
+
+
+# DETAILED ROUTE CHECK
+def route_violations(work_home):
+    log = need_file(work_home / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log")
+    report = need_file(work_home / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt")
+    counts = read_number(r"Number of violations = (\d+)\.", log.read_text(),
+                         "violation count in %s" % log)
+    listed = len(re.findall(r"^\s*violation type:", report.read_text(), re.MULTILINE))
+    if int(counts[-1]) != listed:
+        raise FlowError("route log gives %s violations and %s lists %d"
+                        % (counts[-1], report, listed))
+    return listed
+
+
+# ONE CORNER IN OPENSTA
+def time_corner(openroad, env, results, work, tag, library, mode):
+    reports = work / "sta" / tag
+    reports.mkdir(parents=True)
+    corner_env = dict(env, CONTROL_LIB=str(library), CONTROL_MODE=mode,
+                      CONTROL_ODB=str(need_file(results / "6_final.odb")),
+                      CONTROL_SPEF=str(need_file(results / "6_final.spef")),
+                      CONTROL_SDC=str(need_file(FLOW / "control.sdc")),
+                      CONTROL_REPORTS=str(reports))
+    command = [openroad, "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "sta.tcl")]
+    text = run(command, reports / "sta.log", corner_env)
+
+    annotation = need_file(reports / "annotation.rpt").read_text()
+    for kind in ("unannotated", "partially unannotated"):
+        missing = read_number(r"^Found (\d+) %s drivers\." % kind, annotation, "%s count" % kind)
+        if int(missing[0]) != 0:
+            raise FlowError("%s: %s drivers without parasitics" % (tag, missing[0]))
+
+    figures = {}
+    for name in ("setup_slack", "hold_slack", "act_earliest", "act_latest", "requests_latest",
+                 "act_clear"):
+        value = float(read_number(r"^figure %s (\S+)$" % name, text, "%s at %s" % (name, tag))[0])
+        if abs(value) > 1e3:
+            raise FlowError("%s at %s is %g, so nothing was timed" % (name, tag, value))
+        figures[name] = value
+    return figures
+
+
+def main():
+    start = time.time()
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    libraries = pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
+
+    make = need_tool("make")
+    need_tool("yosys")
+    openroad = need_tool("openroad")
+    need_file(flow_home / "Makefile")
+    for name in ("config.mk", "control.sdc", "act_lag.tcl", "post_cts.tcl", "sta.tcl"):
+        need_file(FLOW / name)
+    need_file(ROOT / "rtl" / (DESIGN + ".sv"))
+    for _, library, _, _ in LIBRARIES:
+        need_file(libraries / library)
+
+    # STOCK FLOW
+    work.mkdir(parents=True, exist_ok=True)
+    work_home = work / "orfs"
+    for stale in (work_home, work / "sta"):
+        if stale.exists():
+            shutil.rmtree(stale)
+    env = dict(os.environ, FLOW_HOME=str(flow_home), PDK_ROOT=str(pdk_root), TMPDIR="/tmp")
+    run([make, "-C", str(flow_home), "DESIGN_CONFIG=%s" % (FLOW / "config.mk"),
+         "WORK_HOME=%s" % work_home, "finish"], work / "flow.log", env)
+    results = work_home / "results" / PLATFORM / DESIGN / "base"
+
+    # SIGN-OFF TIMING
+    corners = {}
+    for tag, library, mode, role in LIBRARIES:
+        figures = time_corner(openroad, env, results, work, tag, libraries / library, mode)
+        figures["act_lag"] = figures["act_earliest"] - figures["requests_latest"]
+        figures["clock_to_output"] = max(figures["act_latest"], figures["requests_latest"])
+        corners[tag] = (role, figures)
+    violations = route_violations(work_home)
+
+    # FIGURES
+    lines = []
+    for role in ("slow", "fast"):
+        for name in ("setup_slack", "hold_slack", "act_lag"):
+            worst = min(figures[name] for kind, figures in corners.values() if kind == role)
+            lines.append("%s_%s_ns = %.4f" % (name, role, worst))
+    lines.append("route_violations = %d" % violations)
+    for tag, (_, figures) in corners.items():
+        for name in ("setup_slack", "hold_slack", "act_lag", "clock_to_output", "act_clear"):
+            lines.append("%s_%s_ns = %.4f" % (name, tag, figures[name]))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines.append("flow_cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))
+    lines.append("flow_wall_s = %.1f" % (time.time() - start))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print("flow/run.py: %s" % error, file=sys.stderr)
+        sys.exit(1)

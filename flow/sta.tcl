@@ -1,0 +1,51 @@
+# ROUTED DESIGN AT ONE CORNER
+read_liberty $::env(CONTROL_LIB)
+read_db $::env(CONTROL_ODB)
+read_sdc $::env(CONTROL_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(CONTROL_SPEF)
+
+set reports $::env(CONTROL_REPORTS)
+report_parasitic_annotation > $reports/annotation.rpt
+report_checks -path_delay max -group_path_count 5 -format full_clock_expanded \
+  -fields {slew cap fanout} -digits 3 > $reports/setup.rpt
+report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \
+  -fields {slew cap fanout} -digits 3 > $reports/hold.rpt
+report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/electrical.rpt
+
+# FIGURES
+proc arrival {port min_max {edge -to}} {
+  set paths [find_timing_paths $edge $port -path_delay $min_max]
+  if {[llength $paths] != 1} {
+    error "no timed path to [get_full_name $port]"
+  }
+  return [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+}
+
+proc latest {ports} {
+  set value -1e30
+  foreach port $ports {
+    set value [expr {max($value, [arrival $port max])}]
+  }
+  return $value
+}
+
+set requests [get_ports {rd wr lv ra[*] wd[*]}]
+puts [format "figure setup_slack %.4f" [worst_slack -max]]
+puts [format "figure hold_slack %.4f" [worst_slack -min]]
+puts [format "figure act_earliest %.4f" [arrival [get_ports act] min -rise_to]]
+puts [format "figure act_latest %.4f" [arrival [get_ports act] max -rise_to]]
+puts [format "figure requests_latest %.4f" [latest $requests]]
+
+# ACT CLEAR FROM DONE
+# The gate after act's flop carries it. The SDC makes that path false for the clocked checks,
+# so the exception is dropped here to time it.
+unset_path_exceptions -from [get_ports {RST_N done}] -to [get_ports act]
+set paths [find_timing_paths -rise_from [get_ports done] -fall_to [get_ports act] -path_delay max]
+if {[llength $paths] != 1} {
+  error "no path from done to act"
+}
+set points [get_property [lindex $paths 0] points]
+set done_arrival [get_property [lindex $points 0] arrival]
+set act_arrival [get_property [lindex $points end] arrival]
+puts [format "figure act_clear %.4f" [expr {$act_arrival - $done_arrival}]]

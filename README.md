@@ -114,6 +114,93 @@ neighbouring cells, taken from the extracted core less the sum of its cells. The
 `spice/core.sp` and the leaf schematics, extraction, and the reference column's current over a
 conducting bit cell's on the extracted core at tt, ss_cold and ff_hot.
 
+## Real-number model
+
+`model/tickselect.sv` is a real-number SystemVerilog model of the whole macro. It contains the
+control RTL itself, and everything analog becomes a few equations whose parameters come from
+block runs at the same corner. An access runs as follows.
+
+- The control's outputs reach the decoder after the clock input buffer, the clock-to-output
+  allowance of the mode and the output buffer (`t_in + t_allow + t_out`).
+- The selected read word line and RRWL rise as straight edges centred `t_dec` and `t_rdec`
+  after `act`, taking `t_wl_rise` and `t_rwl_rise`.
+- Every read bitline, RBLREF and RBLREP start at the supply and fall as
+  dV/dt = -g(V_WL) I(V_BL) / C, integrated in steps of 5 ps. I is the line's pull-down current
+  against its own voltage (a conducting cell, a cell on an unselected row storing 0, the
+  reference cell, or the replica column with the load that MODE selects), g is a cell's current
+  against its word-line voltage as a share of the full value, and C is the line's capacitance.
+- RBLREP crossing the DC switching level of the trip inverter sets TRIP `t_trip` later. The read
+  rows close `t_close` after TRIP, `sae` fires `t_sae` after it and `done` `t_done` after it.
+- At `sae` each bit is decided as RBL against RBLREF less the amp's offset (zero in the
+  nominal model), and Q moves `t_q0` or `t_q1` later, for a 0 or a 1.
+- `done` clears `act` through the control, which drops it `t_in + t_clear + t_out` later.
+
+`benches/blocks.py` measures the parameters in each mode at its own supply (the corner's `vdd`
+in fast mode and `vlv` in low-voltage mode):
+
+| Parameters | Block run |
+|---|---|
+| I tables (9 points from 0 V to the supply) | DC sweep of the line voltage: a bit cell storing 0 on a selected row and one on an unselected row, the reference cell, and the replica column with RRWL and REPEN driven by the decoder (`act` and `rd` high, LV set by the mode) |
+| g tables | DC sweep of the word line of a conducting bit cell and of a reference cell, bitline at the supply |
+| trip level | DC sweep of `tim_trip` |
+| C of RBL, RBLREF, RBLREP | each line as the macro builds it, word lines low and precharge off, discharged by 60 uA from 90 to 50 % of the supply |
+| `t_in` | pin driver and the control's input buffer on CLK |
+| `t_out`, `t_dec`, `t_rdec`, rise times, `t_trip`, `t_close`, `t_sae`, `t_done`, `t_q0`, `t_q1` | one read of the sense slice without mismatch, which drives its word lines through the decoder and its amps through the timing block |
+| `t_allow`, `t_clear` | the allowances of the benches' control harness (1.0 ns or 2.0 ns, and 0.15 ns) |
+
+Three command benches run the model:
+
+- `model` at tt measures the parameters, runs the model's reads of the all-0 and all-1 words in
+  each mode and the same reads on the whole macro (transistors, control in d_cosim, fast mode at
+  1.8 V and low-voltage mode at 1.4 V), and prints the model's error in each mode.
+- `march` at every corner runs March C- on a solid background, the checkerboard and its inverse
+  on the full array in each mode (1,792 bits read a mode) and counts read bits that come out
+  wrong. It also prints the model's replica fall time with the low-voltage load over the fast
+  load, both at the low-voltage supply.
+- `yield` at ss_cold and ff_hot, 1.35 V, runs twelve mismatch samples of the sense slice (seeds
+  1 to 12), takes the mean and sigma of the margin for each data value, and has the model
+  extrapolate the failure rate of a read bit as the Gaussian tail below 0 of the worse value,
+  and that of a 256-bit array read as one less the chance that every bit is right. Twelve
+  samples reach about 1.4 sigma, and the extrapolation goes about 16 sigma beyond them, which
+  the bench prints as `extrapolation_sigma`. The rate therefore rests on the margin being
+  Gaussian far past anything sampled. It says that the mean lies many sigma from 0, not that
+  reads fail at that rate.
+
+`model/typical.params` holds the typical-corner parameters, written by `make model-params`
+from the march bench at tt, for the logic bench, which has no corner.
+
+## Control
+
+`rtl/tickselect_ctrl.sv` registers the request at CLK when CE is high and raises `act`, which
+`done` clears asynchronously. Its outputs are listed below. In every transistor bench it runs in
+d_cosim through `rtl/ctrl_cosim.sv`, which delays every output by the routed control's
+allowance (1.0 ns in fast mode, 2.0 ns in low-voltage mode) and clears `act` 0.15 ns after
+`done`.
+
+| Signal | Width | Function |
+|---|---|---|
+| `act` | 1 | access in progress, set at CLK, cleared by `done` |
+| `rd`, `wr` | 1 | read or write, held until the next access |
+| `lv` | 1 | MODE as registered with the access |
+| `ra` | 4 | registered address |
+| `wd` | 16 | write data, loaded in writes only |
+
+`tests/logic/tickselect_tb.sv` is a self-checking testbench of the control inside the
+real-number model, run in Icarus by the command bench `logic_bench` with `model/typical.params`.
+It runs March C- and the checkerboard and its inverse in both modes, 200 random accesses a mode
+with a fixed seed against a reference memory, CE-low cycles with the other pins scrambled, mode
+changes while idle, and resets in the middle of reads and writes in both modes. It also watches
+the sequencing (`act` and `done` low at every CLK edge, `act` falling only after `done`, `sae`
+only in reads). It prints the failures and, after each reset, the control's outputs left unknown
+or floating, Q included after a reset in the middle of an access. Q before the first read after
+power-up is unknown by design and is not counted.
+
+`flow/run.py` takes the control through the kit's stock OpenROAD flow on sky130hd and times the
+routed result with OpenSTA once for each library: ss_n40C_1v60 with the fast mode's 8 ns cycle
+and 1.0 ns allowance, ss_n40C_1v35 with the low-voltage mode's 12 ns cycle and 2.0 ns allowance,
+and ff_n40C_1v95, each with a 5 % derate. The flow constrains `act` never to rise ahead of
+`rd`, `wr`, `lv`, `ra` and `wd` at the outputs (review case S1) and prints the margin.
+
 ## Results
 
 Every figure below comes from one `make check` run in a clean clone of commit d689dc1

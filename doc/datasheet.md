@@ -1,0 +1,161 @@
+# tickselect datasheet
+
+tickselect is a static RAM hard macro of 256 bits, organised as 16 words of 16 bits, in SKY130. It
+holds the retained working data of an ultra-low-power microcontroller for normally-off sensor
+nodes. The bit cell is an 8T cell whose separate read stack leaves the stored data undisturbed by
+a read. Every read bitline is compared with a single reference bitline shared by all sixteen
+columns, which half-current reference cells on the selected row discharge at half the rate of a
+conducting cell. A replica bitline sets the moment the sense amplifiers fire. The MODE pin selects
+fast mode (1.62 to 1.98 V) or low-voltage mode (1.35 to 1.5 V). In low-voltage mode two replica
+cells conduct instead of ten, which lets the bitlines develop a larger swing before sensing at
+the supplies where variation matters most.
+
+## Pins
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | a rising edge starts an access while CE is high |
+| RST_N | in | 1 | asynchronous reset of the control, active low |
+| CE | in | 1 | chip enable, sampled at the rising CLK edge |
+| WE | in | 1 | 1 writes D into word A, 0 reads word A onto Q |
+| A | in | 4 | word address |
+| D | in | 16 | write data |
+| MODE | in | 1 | 0 selects fast mode, 1 low-voltage mode, sampled with CE |
+| Q | out | 16 | read data, held until the next read |
+| VDD | supply | | periphery |
+| VDDA | supply | | bit cell, reference and replica columns, read-bitline precharge |
+| VDDL | supply | | control logic |
+| VSS | supply | | ground |
+
+## Operation
+
+An access starts at a rising CLK edge with CE high. The control registers WE, A, D and MODE at
+that edge. In a read (WE low) the addressed word appears on Q within the access time tAC, and Q
+then holds its value through later writes and idle cycles until the next read. In a write (WE
+high) D is written into word A and Q does not change. Q is unknown until the first read after
+power-up. Each access ends inside the macro when its `done` signal falls, and that must happen
+before the next rising CLK edge, which sets the shortest cycle tCYC.
+
+```
+                  read A0             write A1            idle
+                  _________           _________           _________
+CLK      ________|         |_________|         |_________|         |_______
+            ___________________________________
+CE       __/                                   \___________________________
+         __ _______________ ___________________ ___________________________
+WE       xxX______ 0 ______X________ 1 ________Xxxxxxxxxxxxxxxxxxxxxxxxxxxx
+         __ _______________ ___________________ ___________________________
+A[3:0]   xxX_____ A0 ______X_______ A1 ________Xxxxxxxxxxxxxxxxxxxxxxxxxxxx
+         __________________ ___________________ ___________________________
+D[15:0]  xxxxxxxxxxxxxxxxxxX_______ D1 ________Xxxxxxxxxxxxxxxxxxxxxxxxxxxx
+         _________________ ________________________________________________
+Q[15:0]  xxxxxxxxxxxxxxxxxX_______ word A0, held through the write ________
+                 |                   |                   |
+                 |<-tAC-->|
+                 |<----- tCYC ------>|
+```
+
+In the diagram x marks a don't-care input or an unknown output. The testbenches change CE, WE,
+MODE, A and D at the falling CLK edge, half a cycle ahead of the rising edge that samples them,
+and every figure below was taken that way.
+
+Every transistor testbench gives the control 1.0 ns (fast mode) or 2.0 ns (low-voltage mode)
+from CLK to its outputs, and clears `act` 0.15 ns after `done`. The control as routed by
+`flow/run.py` is slower at the kit's slow libraries (ss, -40 C, 5 % derate): 2.88 ns at 1.60 V
+and 5.76 ns at 1.35 V from CLK to its outputs, and 1.27 ns and 2.70 ns from `done` to `act`
+falling. At those libraries tAC is therefore longer than the figures below by the difference,
+about 1.9 ns in fast mode (about 5.9 ns at ss_cold, 1.62 V) and 3.8 ns in low-voltage mode
+(about 12.6 ns at ss_cold, 1.35 V), and the 12 ns low-voltage cycle does not hold there. These
+sums are estimates, not runs. The row `logic_setup_slow` is open for this reason. The kit has
+no slow library at 0 C, the coldest temperature of the specification.
+
+| Parameter | Fast mode | Low-voltage mode |
+|---|---|---|
+| tCYC, shortest cycle time, as the testbenches run it | 8 ns | 12 ns |
+| tAC, CLK rising to the last Q bit valid into 10 fF, limit | 6 ns | 20 ns |
+| tAC, worst of the recorded runs (tt and ss_cold) | 4.05 ns (ss_cold, 1.62 V) | 8.80 ns (ss_cold, 1.35 V) |
+
+## Operating conditions
+
+| Mode | MODE | VDD | Temperature | Cycle time |
+|---|---|---|---|---|
+| fast | 0 | 1.62 to 1.98 V | 0 to 85 C | 8 ns |
+| low-voltage | 1 | 1.35 to 1.5 V | 0 to 85 C | 12 ns |
+
+The testbenches hold VDD, VDDA and VDDL at the same voltage, and no run takes them apart. The
+MCU changes the supply only while the macro is idle, and it sets MODE to 1 before VDD leaves the
+fast range. The `pattern_lv` testbench covers this sequence: it writes the array in fast mode,
+sets MODE to 1, ramps the supply into the low-voltage range with the clock stopped, and reads
+the data back in low-voltage mode. No run ramps the supply back up.
+
+The macro contains no feedback amplifier and no self-biased block, so no stability or start-up
+run applies to it.
+
+## Model and read failure rate
+
+`model/tickselect.sv` is a real-number model of the macro around the control RTL, with its
+parameters measured by block runs at each corner (see the README). At tt it reads the all-0 and
+all-1 words within about 1 % of the whole macro in both modes (bench `model`). It runs March C-,
+the checkerboard and its inverse over the full array in both modes at every corner (bench
+`march`).
+
+![Read failure rate against supply](failure_vs_supply.png)
+
+The read failure rate is extrapolated by the model from the mean and sigma of the sense margin
+over twelve mismatch samples of the sense slice (bench `yield`, seeds 1 to 12), at ss_cold in
+low-voltage mode from 1.35 to 1.5 V (run `yield_ss_cold`, schematic with extracted leaf cells).
+The worse data value sets the rate of a bit, and an array read fails if any of its 256 bits
+does. Twelve samples cover about 1.4 sigma, and the tail lies 17 to 19 sigma beyond that, so the
+rate holds only as far as the margin stays Gaussian there. It shows how far the margin sits from
+0, and is no measured failure rate.
+
+## Characterisation
+
+The plots below were made by `doc/plots/plot.py` from runs recorded by `doc/plots/record.py`
+with `signoff sim` into `build/datasheet/`. Every run simulates the bit cell, and the reference
+and replica cells where the bench holds them, as extracted from the drawn layout (capacitance
+only). Everything above them is the SPICE schematic with estimated wire loads. The runs were made
+on the netlists, benches and control of commit 44629b8.
+
+![Read access time against supply](access_vs_supply.png)
+
+The read access time against VDD comes from the `access_fast` bench at 1.62, 1.8 and 1.98 V
+and the `access_lv` bench at 1.35, 1.4, 1.45 and 1.5 V, at tt (27 C) and ss_cold (0 C), each a
+whole-macro run on the schematic with extracted leaf cells that reads the all-0 word 5 and the
+all-1 word 10. The slowest reads are 4.05 ns in fast mode and 8.80 ns in low-voltage mode, both
+at ss_cold and the lowest supply of the mode (runs `access_fast_tt`, `access_fast_ss_cold`,
+`access_lv_tt` and `access_lv_ss_cold`). The other three corners are judged at the lowest supply
+in the specification rows.
+
+![Sense margin histogram](sense_margin_hist.png)
+
+The sense margin is the sampled bitline differential at sense enable less the offset of the
+same sample's amplifier, from the `sense` bench (a slice of the macro through its decoder and
+timing netlists) at 1.35 V in low-voltage mode with 100 mismatch samples at each of ss_cold and
+ff_hot, on the schematic with extracted leaf cells (runs `sense_ss_cold` and `sense_ff_hot`).
+The means are 597 mV (sigma 31 mV) reading a 0 and 436 mV (sigma 22 mV) reading a 1 at ss_cold,
+and 407 mV (sigma 21 mV) and 341 mV (sigma 19 mV) at ff_hot. The least sample is 290 mV, reading
+a 1 at ff_hot.
+
+![Hold butterfly](butterfly.png)
+
+The hold butterfly comes from the `hold` bench at tt, 85 C and 1.35 V without mismatch, on the
+extracted bit cell with its word lines low and its feedback loop opened (run `hold_tt`). Each
+state is judged in its own sweep with the write bitline on its 1 side at 0 V, and the two sweeps
+lie on top of each other. The largest square is 566 mV in both lobes.
+
+![Write margin](write_margin.png)
+
+The write margin comes from the `write` bench at tt, 27 C and 1.35 V without mismatch, on the
+extracted bit cell (run `write_tt`). The write word line is ramped from 0 to 1.65 V over 10 us
+while the write bitlines drive a 0 into Q and then into QB. The cell flips at 0.888 V and
+0.889 V on the word line, which leaves write margins of 462 mV and 461 mV below VDD.
+
+## Specification rows
+
+The table is written from the sign-off reports of `signoff/tickselect.toml` and
+`signoff/core.toml` after `make signoff`. "Worst" is the worst value over the corners and
+samples that the row asks for, and "Where" names that corner.
+
+<!-- rows: written by doc/plots/rows.py -->
+<!-- rows end -->

@@ -1,0 +1,8 @@
+# Datasheet
+
+## Specification rows
+
+<!-- rows: written by doc/plots/rows.py -->
+<!-- rows end -->
+
+## After
