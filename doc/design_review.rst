@@ -227,3 +227,78 @@ calculations and which come from runs.
        slice and the macro's all-0 read agree within 16 mV on RBL0, 3 mV on RBLREF and 4 mV on
        the amp's sampled nodes (extracted leaf cells).
      - the slice against the macro in the README
+   * - R23
+     - Routed control, OpenSTA at ss_n40C with a 5 % derate (``logic_flow``): 2.57 ns from CLK
+       to the outputs at 1.60 V and 5.17 ns at 1.35 V, against the 1.0 ns and 2.0 ns that every
+       transistor bench allows (R9), and 2.44 ns and 5.25 ns from ``done`` to ``act`` falling,
+       against 0.15 ns. The kit's dfrtp_1 alone takes about 1.02 ns and 2.10 ns there.
+     - serious
+     - No fix in this landing. Three attempts at the clock-to-output are recorded in the design
+       failures, and the row stays open. The consequences for the cycle are R25.
+     - row ``logic_setup_slow`` (open in ``signoff/pending``); rows ``logic_act_lag_slow`` and
+       ``logic_act_lag_fast``
+   * - R24
+     - Logic bench, tt: a reset 0.5 ns into a low-voltage read was overtaken by the read's own
+       pending rise of ``act`` in the model and in the benches' control harness, both of which
+       delayed outputs on transport delays chosen by the new ``lv``. The read ran to the end and
+       ``done`` then held ``act`` clear through the next edges.
+     - moderate
+     - Each output change cancels any change still in flight, and ``done`` wakes the output
+       process, in the model and in the harness.
+     - row ``logic_bench`` (six resets in the middle of reads and writes in both modes)
+
+The change tried for R23 (``done`` clearing ``act`` through a gate after its flop) and the
+output scheduling of R24 were read by a reviewer who had no part in them, with the
+specification and the changed plan. Their cases follow. The reviewer's runs used the macro's
+access decks with the extracted leaf cells and a copy of the harness carrying the routed delays,
+OpenSTA on the routed control, and the kit's cell netlists for the path of ``act``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Run at ss_cold, 1.35 V, 12 ns cycle, harness carrying the routed delays: ``done`` falls
+       4.0 ns after the second clock edge, while the routed flop of ``act`` can leave its clear
+       at most 0.67 ns after the edge, so the second read never starts and Q keeps the old word.
+       tAC is 12.18 ns. In fast mode at ss_cold, 1.62 V, ``done`` falls 0.05 ns before the next
+       edge (tAC 5.67 ns), with no margin.
+     - serious
+     - No fix in this landing. The datasheet gives the low-voltage cycle at ss with the routed
+       control as at least about 16 ns and the fast one as without margin, both estimates. The
+       flow's recovery check takes ``done`` falling 1.0 ns ahead of the edge, which the routed
+       delays break.
+     - row ``logic_setup_slow`` (open); not covered by a run of the macro with the routed delays
+   * - R26
+     - Cell netlists at ss, 1.35 V, 0 C: with the gate, RST_N low for 1.0 ns just after a clock
+       edge raises ``act`` again 3.7 ns after the reset ends, because the gate's other input
+       returns before the cleared flop output has run down the lag buffers. Any reset shorter
+       than about 1.4 ns (ss, 1.60 V) or 3.1 ns (ss, 1.35 V) does it.
+     - moderate
+     - The gate is taken out; ``done`` clears ``act`` through the flop's clear alone, as before.
+     - ``logic_bench`` (RTL only; the glitch lives in the routed buffers and no gate-level run
+       covers it)
+   * - R27
+     - STA and hand calculation at ss, 1.35 V: a reset 0.5 ns into a low-voltage write still lets
+       the routed control raise ``act`` 5.3 ns after the edge, and ``rd``, ``wr``, ``ra`` and
+       ``wd`` stay live until about 8.4 ns, so the word line runs about 1 ns while ``wd`` resets.
+       The model and the harness cancel the whole access, so the logic bench's expectation of
+       the old word holds only for them.
+     - moderate
+     - No change to the design. The datasheet says that a reset within one cycle of an access
+       edge leaves the addressed word undefined.
+     - none; a bench with per-path delays is not built
+   * - R28
+     - Icarus run of the harness: with ``done`` still high at a clock edge, the new ``rd``,
+       ``wr`` and ``ra`` reach the macro 0.15 ns after CLK instead of 1.0 or 2.0 ns, and a clock
+       edge while the clear of ``act`` is in flight restarts it.
+     - minor
+     - No change. Neither occurs in a bench that meets its cycle, and the pattern and access
+       benches fail their bit counts when ``done`` is high at an edge. Two hundred random
+       accesses gave the same outputs under the old and the new harness in the reviewer's run.
+     - ``pattern_fast``, ``pattern_lv``, ``access_fast`` and ``access_lv`` (bit counts)

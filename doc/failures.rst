@@ -442,15 +442,16 @@ coldest the kit has at ss, while the specification ends at 0 C.
   buffer's input to its output: -3.17 ns (0.06 ns and 0.15 to 0.29 ns gained).
 - Attempt 2: ``done`` clears ``act`` through a gate after the flop, so the fall of ``act`` skips
   the lag buffers. The clear went from 2.44 to 1.27 ns (1v60) and from 5.25 to 2.70 ns (1v35),
-  but the hold repair that holds ``act`` back now overshoots, and the slack fell to -3.76 ns. The
-  gate is kept, because the clear sets how soon ``done`` falls and so the shortest cycle.
+  but the hold repair that holds ``act`` back then overshot, and the slack fell to -3.76 ns. A
+  reviewer with no part in the change then showed that the gate raises ``act`` again after a
+  reset shorter than the lag chain (review case R26), so the gate was taken out again.
 - Attempt 3: a clock tree of one level, tried by hand on the placed design. The tree builder
   still split the flops into two clusters and gave 0.84 to 0.93 ns of insertion delay, worse than
   before, so it was not kept.
 
-The row ``logic_setup_slow`` stays open in ``signoff/pending``. The transistor benches keep the
-allowances, so their access times and cycles assume a control faster than the kit's cells at
-ss_n40C. The datasheet says so.
+The row ``logic_setup_slow`` stays open in ``signoff/pending`` with the best figure, -3.17 ns.
+The transistor benches keep the allowances, so their access times and cycles assume a control
+faster than the kit's cells at ss_n40C. The datasheet says so.
 
 Flow constraints that were silently lost
 ----------------------------------------

@@ -42,9 +42,7 @@ set_output_delay -clock clk -max [expr {$period - $allowance}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # EXCEPTIONS
-# RST_N and done reach act through the gate after its flop as well as through the flops' clear
-# arcs. That gate only clears act, whatever the clock, so it is false here and the flow times
-# it as act's clear. Recovery and removal at the flops are timed.
-# At a CLK edge act can only rise (its flop loads act_set | CE), so a fall launched there is false.
-set_false_path -from [get_ports {RST_N done}] -to [get_ports act]
+# RST_N and done reach the outputs only through the flops' clear arcs, which OpenSTA leaves
+# untimed by default, so they need no exception. Their recovery and removal are timed.
+# At a CLK edge act can only rise (its flop loads act | CE), so a fall launched there is false.
 set_false_path -from [all_registers] -fall_to [get_ports act]

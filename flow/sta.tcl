@@ -38,9 +38,8 @@ puts [format "figure act_latest %.4f" [arrival [get_ports act] max -rise_to]]
 puts [format "figure requests_latest %.4f" [latest $requests]]
 
 # ACT CLEAR FROM DONE
-# The gate after act's flop carries it. The SDC makes that path false for the clocked checks,
-# so the exception is dropped here to time it.
-unset_path_exceptions -from [get_ports {RST_N done}] -to [get_ports act]
+# Timed through the flop's clear arc, which OpenSTA leaves out by default.
+set sta_preset_clear_arcs_enabled 1
 set paths [find_timing_paths -rise_from [get_ports done] -fall_to [get_ports act] -path_delay max]
 if {[llength $paths] != 1} {
   error "no path from done to act"

@@ -17,17 +17,14 @@ module tickselect_ctrl (
 );
 
   // The done input clears act through the flop's reset pin and holds it clear while high, so
-  // done must fall before the next CLK edge. The gate after the flop lets done take act low
-  // without waiting for the flop's clear and the delay that holds act behind the requests.
+  // done must fall before the next CLK edge.
   logic act_clear_n;
   assign act_clear_n = RST_N & ~done;
 
   // ACCESS FLAG
-  logic act_set;
   always_ff @(posedge CLK or negedge act_clear_n)
-    if (!act_clear_n) act_set <= 1'b0;
-    else if (CE)      act_set <= 1'b1;
-  assign act = act_set & act_clear_n;
+    if (!act_clear_n) act <= 1'b0;
+    else if (CE)      act <= 1'b1;
 
   // REQUEST REGISTERS
   always_ff @(posedge CLK or negedge RST_N)

@@ -262,7 +262,9 @@ listed here.
 | Corners | Every row without a `corners` list ran at all five corners of the locked file (tt, ss_cold, ff_hot, sf_cold, fs_hot), and both temperatures where the row asks for them. The sense rows ran at ss_cold and ff_hot, as the specification asks. |
 | Transistors | Every analog block in the whole-macro benches is a transistor netlist on the kit's devices: the leaf cells netlisted from `cells/` and the SPICE levels in `spice/`. The control is the one block that is not: it runs as RTL in d_cosim, and each of its inputs and outputs passes through a kit standard-cell buffer on its own supply. |
 | Figures from simulation | `benches/readout.py` reads the waveforms that the same ngspice run wrote; `benches/hold.py`, `write.py` and `sense.py` run ngspice on the netlist that signoff hands them, once a sample, and fail when a run fails or its output can't be read. |
-| Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass and a relative tolerance of 3e-3. The leakage deck judges an idle average and runs with trtol 7 alone. |
+| Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks, and the model bench's own access runs, keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass, a relative tolerance of 3e-3 and a voltage tolerance of 100 uV. The leakage deck judges an idle average and runs with trtol 7 alone. |
+| Model | `model`, `march` and `yield` take every parameter of the real-number model from block runs of the corner on the same netlist that signoff hands them (`benches/blocks.py`), and `model` compares the model with its own whole-macro runs. `logic_bench` reads the typical parameters in `model/typical.params`. |
+| Logic | `logic_bench` runs the control RTL inside the model in Icarus, and `logic_flow` runs the stock OpenROAD flow on the same RTL. Both have no transistor corner; their rows sit at tt with that reason. |
 | Schematic or layout | The bit cell, reference cell and replica cell are simulated as extracted from `layout/core.tcl` (capacitance only) in every bench of `signoff/tickselect.toml` that uses them, the access rows included, as the specification states them. The other cells and the SPICE levels are schematics with estimated wire loads. signoff words every row of this configuration "on the schematic", because its kind is `models`; the drawn core alone is judged in `signoff/core.toml`. |
 | Sense slice | The `sense` bench is a slice of the macro: two live columns of sixteen cells, fourteen more cells on the selected word line (all storing 0, the heaviest word), the reference and replica columns, sixteen amp inputs on RBLREF, and the decoder and timing netlists of the macro. The table below compares it with the macro. |
 
@@ -290,7 +292,8 @@ on RBL0, 3 mV on RBLREF and 4 mV on the sampled nodes.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on its machines, besides ngspice, xschem,
-Icarus Verilog and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
+Magic, Icarus Verilog, Yosys and OpenROAD with the stock flow under `FLOW_HOME`, and the SKY130
+kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
 signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`,
 which CI prints. The locked limits are in `signoff/tickselect.limits.toml`, and the benches, cells,
 project rows and planted faults in `signoff/tickselect.toml`.
@@ -310,6 +313,11 @@ make check
 `make check` builds the cell netlists, the control and the bench stimulus from source, runs the
 pytest suite in `tests/`, then runs `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`.
+
+The datasheet's plots are made outside CI: `make datasheet-runs` records the runs into
+`build/datasheet/` (about 40 minutes, at most three runs at a time), `make datasheet-plots` draws
+the PNGs into `doc/` and needs matplotlib, and `make datasheet-rows` writes the table of rows
+into `doc/datasheet.md` from the reports of the last `make signoff`.
 
 ## Run times
 
@@ -384,8 +392,10 @@ CI's 120. A second clean-clone run, of commit 8d03cf7 with the same netlists and
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | core, decoder, column, timing, control wrapper and the top `tickselect` |
 | `rtl/` | the control `tickselect_ctrl` and its d_cosim wrapper |
+| `model/` | the real-number model, its pattern top and the typical parameters |
+| `flow/` | the OpenROAD flow script of the control, its configuration and constraints |
 | `benches/` | ngspice decks, the stimulus writer and the command benches |
 | `margins/` | hold, write and sense margin measurement |
-| `tests/` | pytest suite, its inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `tests/` | pytest suite, the control's testbench in `tests/logic/`, inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `layout/` | Magic Tcl script of the drawn core and the script that plots it |
-| `doc/` | design review table, design failures, crossings and the core plot |
+| `doc/` | datasheet and its plots (made by `doc/plots/`), design review table, design failures, crossings and the core plot |

@@ -61,17 +61,24 @@ and every figure below was taken that way.
 
 Every transistor testbench gives the control 1.0 ns (fast mode) or 2.0 ns (low-voltage mode)
 from CLK to its outputs, and clears `act` 0.15 ns after `done`. The control as routed by
-`flow/run.py` is slower at the kit's slow libraries (ss, -40 C, 5 % derate): 2.88 ns at 1.60 V
-and 5.76 ns at 1.35 V from CLK to its outputs, and 1.27 ns and 2.70 ns from `done` to `act`
-falling. At those libraries tAC is therefore longer than the figures below by the difference,
-about 1.9 ns in fast mode (about 5.9 ns at ss_cold, 1.62 V) and 3.8 ns in low-voltage mode
-(about 12.6 ns at ss_cold, 1.35 V), and the 12 ns low-voltage cycle does not hold there. These
-sums are estimates, not runs. The row `logic_setup_slow` is open for this reason. The kit has
-no slow library at 0 C, the coldest temperature of the specification.
+`flow/run.py` is slower at the kit's slow libraries (ss, -40 C, 5 % derate): 2.57 ns at 1.60 V
+and 5.17 ns at 1.35 V from CLK to its outputs, and 2.44 ns and 5.25 ns from `done` to `act`
+falling. A run of the access decks at ss_cold with a copy of the harness carrying the routed
+delays read in 5.67 ns at 1.62 V and 12.18 ns at 1.35 V, and at 1.35 V every second access of
+the 12 ns cycle was lost, because `done` fell after the next edge. With the routed control at
+that corner the low-voltage cycle must be at least about 16 ns, and the 8 ns fast cycle has no
+margin left (estimates from that run). The row `logic_setup_slow` is open for this reason. The
+kit has no slow library at 0 C, the coldest temperature of the specification, so these figures
+are pessimistic by the difference between -40 C and 0 C.
+
+A reset (RST_N low) that comes within one cycle of an access edge leaves the addressed word
+undefined, because in the routed control the reset reaches `act` and the request outputs along
+paths of different delay.
 
 | Parameter | Fast mode | Low-voltage mode |
 |---|---|---|
 | tCYC, shortest cycle time, as the testbenches run it | 8 ns | 12 ns |
+| tCYC with the routed control at ss_cold (estimate, see above) | 8 ns, no margin | about 16 ns |
 | tAC, CLK rising to the last Q bit valid into 10 fF, limit | 6 ns | 20 ns |
 | tAC, worst of the recorded runs (tt and ss_cold) | 4.05 ns (ss_cold, 1.62 V) | 8.80 ns (ss_cold, 1.35 V) |
 
@@ -114,8 +121,9 @@ rate holds only as far as the margin stays Gaussian there. It shows how far the 
 The plots below were made by `doc/plots/plot.py` from runs recorded by `doc/plots/record.py`
 with `signoff sim` into `build/datasheet/`. Every run simulates the bit cell, and the reference
 and replica cells where the bench holds them, as extracted from the drawn layout (capacitance
-only). Everything above them is the SPICE schematic with estimated wire loads. The runs were made
-on the netlists, benches and control of commit 44629b8.
+only). Everything above them is the SPICE schematic with estimated wire loads. The access and
+failure-rate runs were made on the files of commit 4020ad8, and the sense, hold and write runs on
+those of commit 44629b8, whose cells, netlists and those three benches are the same.
 
 ![Read access time against supply](access_vs_supply.png)
 
