@@ -12,7 +12,9 @@ listed with its failing case, its severity, the fix and the test or run that cov
 named here are benches of ``signoff/tickselect.toml``; the project rows are in the same file.
 The figures in the failing cases up to S3 are the reviewers' hand calculations on the plan,
 not simulations. R12 to R15 give measured figures, and R16 to R22 say which of theirs are hand
-calculations and which come from runs.
+calculations and which come from runs. R23 and R24 come from the routed control and the
+control's testbench, and R25 to R28 from a review of the change tried for R23, in a table of
+their own below.
 
 .. list-table::
    :header-rows: 1

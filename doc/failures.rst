@@ -463,3 +463,29 @@ Flow constraints that were silently lost
   launched by the clock. It now starts at the registers.
 - OpenSTA skips the flops' clear arcs by default, so the ``act`` clear figure enables them for
   its own measurement alone.
+
+CPU budget with the model and the flow
+--------------------------------------
+
+With the model, march, yield, logic and flow benches the budget is 200 CPU minutes. Two steps
+were measured on one corner before the clean-clone run.
+
+- Pattern decks with a voltage tolerance of 100 uV in place of 1 uV, and an absolute current
+  tolerance of 0.1 nA: ``pattern_fast`` at tt took 507 s against 542 s, both run together on the
+  same machine, with 512 bits, no Q change in writes and a word-line peak of 0.550 % against
+  0.551 % (extracted leaf cells).
+- ``pattern_lv`` with the supply ramp cut from 50 ns to 20 ns and the settling before and after
+  it from 20 ns to 10 ns: 679 s at ss_cold against 703 to 730 s in the last two clean-clone runs,
+  with 512 bits and a word-line peak of 0.44 % through the ramp.
+
+The model benches were cut as well. The sense-slice read of the block runs stops once both
+outputs have moved and ``done`` has risen, not at 10 ns (74 s to 70 s a march run).
+
+The clean-clone CI run of 77dff42 still cost 289 CPU minutes (sum of the run folders' wall
+times, seven runs at a time, faults included), and its longest run, ``pattern_lv`` at ss_cold,
+took 817 s. The same decks ran 5 to 20 % longer than in the run of d689dc1, and the sense
+samples, which did not change, 10 to 35 % longer, so the machine's speed under load moves these
+sums by more than the steps above save. The new benches cost 25 minutes (model 5, march 10,
+yield 8, flow 1, logic bench 0.5). Both the budget and the cap on one run stand in
+``signoff/pending``. What is left would have to come from fewer or shorter whole-macro runs,
+which the specification's rows at every corner do not allow.

@@ -203,53 +203,75 @@ and ff_n40C_1v95, each with a 5 % derate. The flow constrains `act` never to ris
 
 ## Results
 
-Every figure below comes from one `make check` run in a clean clone of commit d689dc1
-(2026-12-22). The bit cell, reference cell and replica cell are extracted from the drawn layout
-in every run, and everything above them is the SPICE netlist; the row of `signoff/core.toml` runs
-on the extracted core. signoff words the rows of `signoff/tickselect.toml` "on the schematic"
-because that configuration is of kind `models`. "Worst" is the worst value over the corners and
-samples that the row asks for, and "Where" names that corner. The model, logic and flow rows are
-not built yet and stand in `signoff/pending`, which CI prints.
+Every figure below comes from one `make check` run in a clean clone of commit 77dff42
+(2026-12-22), written into the table by `doc/plots/rows.py` from that run's reports. The bit
+cell, reference cell and replica cell are extracted from the drawn layout in every transistor
+run, and everything above them is the SPICE netlist. The row of `signoff/core.toml` runs on the
+extracted core. signoff words the rows of `signoff/tickselect.toml` "on the schematic" because
+that configuration is of kind `models`. The model rows come from the real-number model on
+parameters of that run's block runs, and the logic rows from Icarus and the routed control.
+"Worst" is the worst value over the corners and samples that the row asks for, and "Where" names
+that corner.
 
-| Row | Limit | Worst | Where | Run | Status |
-|---|---|---|---|---|---|
-| `pattern_fast_typical` | at least 512 bits | 512 bits | tt | `pattern_fast` | met |
-| `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | met |
-| `pattern_fast` | at least 512 bits | 512 bits | every corner | `pattern_fast` | met |
-| `pattern_lv` | at least 512 bits | 512 bits | every corner | `pattern_lv` | met |
-| `access_fast` | at most 6 ns | 4.0505 ns | ss_cold vdd=1.62 | `access_fast` | met |
-| `access_lv` | at most 20 ns | 8.7955 ns | ss_cold vdd=1.35 | `access_lv` | met |
-| `sense_margin_d0_mean` | at least 0 mV | 406.54 mV | ff_hot vdd=1.35, mean of 100 samples | `sense` | met |
-| `sense_margin_d0_spread` | at most 0.25 | 0.052587 | ff_hot vdd=1.35, sigma/mean of 100 samples | `sense` | met |
-| `sense_margin_d1_mean` | at least 0 mV | 340.53 mV | ff_hot vdd=1.35, mean of 100 samples | `sense` | met |
-| `sense_margin_d1_spread` | at most 0.25 | 0.056062 | ff_hot vdd=1.35, sigma/mean of 100 samples | `sense` | met |
-| `hold_margin_mean` | at least 0 mV | 355.59 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples | `hold` | met |
-| `hold_margin_spread` | at most 0.25 | 0.045305 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples | `hold` | met |
-| `write_margin_mean` | at least 0 mV | 241.27 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples | `write` | met |
-| `write_margin_spread` | at most 0.25 | 0.11577 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples | `write` | met |
-| `read_energy` | at most 8 pJ | 7.1977 pJ | tt | `energy` | met |
-| `array_leakage` | at most 1 nA | 2.9905 nA | tt temp=85 vdd=1.35 | `leakage` | missed (stretch) |
-| `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | met (stretch) |
-| `wordline_peak_fast` | at most 10 % | 0.77401 % | ff_hot | `pattern_fast` | met |
-| `wordline_peak_lv` | at most 10 % | 0.77401 % | ff_hot | `pattern_lv` | met |
-| `q_hold_in_writes_fast` | at most 0 bits | 0 bits | every corner | `pattern_fast` | met |
-| `q_hold_in_writes_lv` | at most 0 bits | 0 bits | every corner | `pattern_lv` | met |
-| `replica_skew_fast` | at most 50 ps | 17.542 ps | sf_cold vdd=1.62 | `access_fast` | met |
-| `replica_skew_lv` | at most 50 ps | 24.884 ps | sf_cold vdd=1.35 | `access_lv` | met |
-| `sense_fast_margin_d0_mean` | at least 0 mV | 208.11 mV | ff_hot vdd=1.62, mean of 30 samples | `sense` | met |
-| `sense_fast_margin_d0_spread` | at most 0.25 | 0.10236 | ff_hot vdd=1.62, sigma/mean of 30 samples | `sense` | met |
-| `sense_fast_margin_d1_mean` | at least 0 mV | 183.10 mV | ff_hot vdd=1.62, mean of 30 samples | `sense` | met |
-| `sense_fast_margin_d1_spread` | at most 0.25 | 0.11497 | ff_hot vdd=1.62, sigma/mean of 30 samples | `sense` | met |
-| `replica_lv_slower` | at least 1.5 | 2.8908 | sf_cold vdd=1.35 | `access_lv` | met |
-| `rblref_headroom` | at least 0 mV | 129.66 mV | ss_cold vdd=1.35 sample 39 | `sense` | met |
-| `sense_nominal_d0` | at least 0 mV | 599.63 mV | ss_cold vdd=1.35 | `sense` | met |
-| `reference_over_bit` (`signoff/core.toml`) | 0.4 to 0.6 | 0.5173 to 0.5252 | tt, ss_cold, ff_hot | `core_refratio` | met on the extracted core |
+| Row | Limit | Worst | Where | Run | Netlist | Status |
+|---|---|---|---|---|---|---|
+| `pattern_fast_typical` | at least 512 bits | 512 bits | tt | `pattern_fast` | schematic, extracted leaf cells | met |
+| `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | schematic, extracted leaf cells | met |
+| `pattern_fast` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `pattern_lv` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `access_fast` | at most 6 ns | 4.0505 ns | ss_cold vdd=1.62, worst of 5 values from 3.1094 to 4.0505 | `access_fast` | schematic, extracted leaf cells | met |
+| `access_lv` | at most 20 ns | 8.7955 ns | ss_cold vdd=1.35, worst of 5 values from 5.7843 to 8.7955 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_mean` | at least 0 mV | 406.54 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 406.54 to 597.11 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_spread` | at most 0.25 | 0.052587 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.052082 to 0.052587 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_mean` | at least 0 mV | 340.53 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 340.53 to 436.45 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_spread` | at most 0.25 | 0.056062 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.050691 to 0.056062 | `sense` | schematic, extracted leaf cells | met |
+| `hold_margin_mean` | at least 0 mV | 355.59 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples, worst of 5 values from 355.59 to 416.56 | `hold` | extracted leaf cell (bitcell8t) | met |
+| `hold_margin_spread` | at most 0.25 | 0.045305 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples, worst of 5 values from 0.023456 to 0.045305 | `hold` | extracted leaf cell (bitcell8t) | met |
+| `write_margin_mean` | at least 0 mV | 241.27 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples, worst of 10 values from 241.27 to 474.64 | `write` | extracted leaf cell (bitcell8t) | met |
+| `write_margin_spread` | at most 0.25 | 0.11577 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples, worst of 10 values from 0.057838 to 0.11577 | `write` | extracted leaf cell (bitcell8t) | met |
+| `read_energy` | at most 8 pJ | 7.1977 pJ | tt | `energy` | schematic, extracted leaf cells | met |
+| `array_leakage` | at most 1 nA | 2.9905 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
+| `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | schematic, extracted leaf cells | met (stretch) |
+| `model_fast` | at most 15 % | 0.996 % | tt | `model` | model | met |
+| `model_lv` | at most 15 % | 0.309 % | tt | `model` | model | met |
+| `logic_bench` | at most 0 | 0 | tt | `logic_bench` | logic | met |
+| `logic_reset` | at most 0 | 0 | tt | `logic_bench` | logic | met |
+| `logic_setup_slow` | at least 0 ns | -3.1743 ns | tt | `logic_flow` | logic | missed: missed: -3.17 ns, the routed control at ss_n40C_1v35 (12 ns cycle); it needs 2.57 ns from CLK to its outputs at ss_n40C_1v60 and 5.17 ns at 1v35 against the allowances of 1.0 ns and 2.0 ns that the transistor benches give it, and the kit's dfrtp_1 alone takes about 1.02 ns and 2.10 ns there with the 5% derate; three attempts in the design failures |
+| `logic_hold_slow` | at least 0 ns | 0.2466 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_fast` | at least 0 ns | 0.1527 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_fast` | at least 0 ns | 0.1016 ns | tt | `logic_flow` | logic | met |
+| `logic_route` | at most 0 | 0 | tt | `logic_flow` | logic | met |
+| `wordline_peak_fast` | at most 10 % | 0.77826 % | ff_hot, worst of 5 values from 0.42582 to 0.77826 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `wordline_peak_lv` | at most 10 % | 0.77826 % | ff_hot, worst of 5 values from 0.42582 to 0.77826 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `q_hold_in_writes_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `q_hold_in_writes_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `replica_skew_fast` | at most 50 ps | 17.542 ps | sf_cold vdd=1.62, worst of 5 values from 13.125 to 17.542 | `access_fast` | schematic, extracted leaf cells | met |
+| `replica_skew_lv` | at most 50 ps | 24.884 ps | sf_cold vdd=1.35, worst of 5 values from 15.906 to 24.884 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_mean` | at least 0 mV | 208.11 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 208.11 to 262.89 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_spread` | at most 0.25 | 0.10236 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.083634 to 0.10236 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_mean` | at least 0 mV | 183.1 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 183.1 to 246.25 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_spread` | at most 0.25 | 0.11497 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.076814 to 0.11497 | `sense` | schematic, extracted leaf cells | met |
+| `replica_lv_slower` | at least 1.5 | 2.8908 | sf_cold vdd=1.35, worst of 5 values from 2.8908 to 4.0015 | `access_lv` | schematic, extracted leaf cells | met |
+| `rblref_headroom` | at least 0 mV | 129.66 mV | ss_cold vdd=1.35 sample 39, worst of 200 values from 129.66 to 457.14 | `sense` | schematic, extracted leaf cells | met |
+| `sense_nominal_d0` | at least 0 mV | 599.63 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
+| `model_march_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
+| `model_march_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
+| `model_replica_lv_slower` | at least 1.5 | 4.8095 | tt | `march` | model | met |
+| `lv_bit_failure` | at most -4.5 | -68.754 | ff_hot vdd=1.35, worst of 2 values from -76.357 to -68.754 | `yield` | model | met |
+| `lv_array_failure` | at most -2 | -66.346 | ff_hot vdd=1.35, worst of 2 values from -73.949 to -66.346 | `yield` | model | met |
+| `logic_act_lag_slow` | at least 0 ns | 0.2098 ns | tt | `logic_flow` | logic | met |
+| `logic_act_lag_fast` | at least 0 ns | 0.0908 ns | tt | `logic_flow` | logic | met |
+| `reference_over_bit` (`signoff/core.toml`) | 0.4 to 0.6 | 0.52521 | ff_hot, worst of 3 values from 0.51733 to 0.52521 | `core_refratio` | extracted | met |
 
 The margin rows print the excess over the specification's limit, so a mean of at least 0 together
-with a sigma over mean of at most 0.25 states that mean less 4 sigma meets the limit. The
-stretch row `array_leakage` is missed: the idle current is dominated by the periphery on VDD
-(0.66 uA against 0.10 uA on VDDA in the same run). Both planted faults were caught in the same run: `amp_inputs_swapped` fails
-`sense_nominal_d0`, and `refcell_stack_one_pair` fails the LVS of the reference cell in
+with a sigma over mean of at most 0.25 states that mean less 4 sigma meets the limit. Two rows
+are not met. The stretch row `array_leakage` is missed, because the idle current is dominated by
+the periphery on VDD (0.66 uA against 0.10 uA on VDDA in the run of d689dc1). The row
+`logic_setup_slow` is open in `signoff/pending`: the kit's flops at ss_n40C are slower than the
+allowances that the transistor benches give the control (review cases R23 and R25, and the
+datasheet). All four planted faults were caught in the same run: `amp_inputs_swapped` fails
+`sense_nominal_d0`, `repen_ungated` fails `model_replica_lv_slower`, `act_not_cleared` fails
+`logic_bench`, and `refcell_stack_one_pair` fails the LVS of the reference cell in
 `signoff/core.toml`.
 
 ## What the runs are made of
@@ -323,66 +345,76 @@ into `doc/datasheet.md` from the reports of the last `make signoff`.
 
 The run times below come from the same clean-clone run. Each entry is the wall time of the
 bench's runs at that corner, taken from the run folders that signoff writes. Every run is one
-ngspice thread, and seven ran at a time on eight cores (`make signoff` allows one run for each
-3.4 GB of memory), so the times stand close to CPU time.
+thread (ngspice, Icarus, or the flow with one core), and seven ran at a time on eight cores
+(`make signoff` allows one run for each 3.4 GB of memory), so the times stand close to CPU time,
+slowed by the runs beside them.
 
 | Bench | Corner | Runs | Seconds |
 |---|---|---|---|
-| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 83 |
-| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 73 |
-| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 99 |
-| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 87 |
-| `access_fast` | tt, vdd = 1.62 V | 1 | 97 |
-| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 172 |
-| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 118 |
-| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 149 |
-| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 139 |
-| `access_lv` | tt, vdd = 1.35 V | 1 | 133 |
-| `energy` | tt | 1 | 123 |
-| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 109 (1.1 a sample) |
-| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 107 (1.1 a sample) |
-| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 100 (1.0 a sample) |
-| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 115 (1.1 a sample) |
-| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 116 (1.2 a sample) |
-| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 146 |
-| `pattern_fast` | ff_hot | 1 | 528 |
-| `pattern_fast` | fs_hot | 1 | 527 |
-| `pattern_fast` | sf_cold | 1 | 562 |
-| `pattern_fast` | ss_cold | 1 | 564 |
-| `pattern_fast` | tt | 1 | 550 |
-| `pattern_lv` | ff_hot | 1 | 663 |
-| `pattern_lv` | fs_hot | 1 | 669 |
-| `pattern_lv` | sf_cold | 1 | 678 |
-| `pattern_lv` | ss_cold | 1 | 703 |
-| `pattern_lv` | tt | 1 | 704 |
-| `pattern_lv` | tt, vlv = 1.2 V | 1 | 662 |
-| `sense` | ff_hot, vdd = 1.35 V | 100 | 1459 (14.6 a sample) |
-| `sense` | ff_hot, vdd = 1.62 V | 30 | 382 (12.7 a sample) |
-| `sense` | ss_cold, vdd = 1.35 V | 101 | 1660 (16.4 a sample) |
-| `sense` | ss_cold, vdd = 1.62 V | 30 | 494 (16.5 a sample) |
-| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 122 (1.2 a sample) |
-| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 117 (1.2 a sample) |
-| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 110 (1.1 a sample) |
-| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 110 (1.1 a sample) |
-| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 111 (1.1 a sample) |
-| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
-| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 115 (1.2 a sample) |
-| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 113 (1.1 a sample) |
-| `write` | tt, 0 C, vdd = 1.35 V | 100 | 108 (1.1 a sample) |
-| `write` | tt, 85 C, vdd = 1.35 V | 100 | 113 (1.1 a sample) |
-| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 33 |
-| `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 30 |
-| `core_refratio` (`signoff/core.toml`) | tt | 1 | 28 |
+| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 129 |
+| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 77 |
+| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 122 |
+| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 116 |
+| `access_fast` | tt, vdd = 1.62 V | 1 | 147 |
+| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 191 |
+| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 122 |
+| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 161 |
+| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 142 |
+| `access_lv` | tt, vdd = 1.35 V | 1 | 148 |
+| `energy` | tt | 1 | 96 |
+| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 118 (1.2 a sample) |
+| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 121 (1.2 a sample) |
+| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 116 (1.2 a sample) |
+| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
+| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 115 (1.1 a sample) |
+| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 128 |
+| `logic_bench` | none (no_corners) | 1 | 29 |
+| `logic_flow` | none (no_corners) | 1 | 69 |
+| `march` | ff_hot | 1 | 115 |
+| `march` | fs_hot | 1 | 116 |
+| `march` | sf_cold | 1 | 140 |
+| `march` | ss_cold | 1 | 115 |
+| `march` | tt | 1 | 132 |
+| `model` | tt | 1 | 320 |
+| `pattern_fast` | ff_hot | 1 | 664 |
+| `pattern_fast` | fs_hot | 1 | 629 |
+| `pattern_fast` | sf_cold | 1 | 657 |
+| `pattern_fast` | ss_cold | 1 | 666 |
+| `pattern_fast` | tt | 1 | 649 |
+| `pattern_lv` | ff_hot | 1 | 703 |
+| `pattern_lv` | fs_hot | 1 | 693 |
+| `pattern_lv` | sf_cold | 1 | 696 |
+| `pattern_lv` | ss_cold | 1 | 817 |
+| `pattern_lv` | tt | 1 | 798 |
+| `pattern_lv` | tt, vlv = 1.2 V | 1 | 759 |
+| `sense` | ff_hot, vdd = 1.35 V | 100 | 1749 (17.5 a sample) |
+| `sense` | ff_hot, vdd = 1.62 V | 30 | 513 (17.1 a sample) |
+| `sense` | ss_cold, vdd = 1.35 V | 101 | 1876 (18.6 a sample) |
+| `sense` | ss_cold, vdd = 1.62 V | 30 | 487 (16.2 a sample) |
+| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 114 (1.1 a sample) |
+| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 106 (1.1 a sample) |
+| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 108 (1.1 a sample) |
+| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 99 (1.0 a sample) |
+| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 113 (1.1 a sample) |
+| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 107 (1.1 a sample) |
+| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
+| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 117 (1.2 a sample) |
+| `write` | tt, 0 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
+| `write` | tt, 85 C, vdd = 1.35 V | 100 | 120 (1.2 a sample) |
+| `yield` | ff_hot, vdd = 1.35 V | 1 | 202 |
+| `yield` | ss_cold, vdd = 1.35 V | 1 | 254 |
+| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 38 |
+| `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 38 |
+| `core_refratio` (`signoff/core.toml`) | tt | 1 | 35 |
 
-All runs together took about 233 CPU minutes (13,998 s), against a budget of 180, and the
-longest single run 704 s (`pattern_lv` at tt), within 12 minutes. The planted faults' reruns
-took 19 s and 5 s more. The whole of `.ci/run`, with the pytest suite, took 39 min 23 s of wall
-time. The budget of 180 CPU minutes is missed and stands in `signoff/pending` (key
-`ci_cpu_budget`): the pattern runs take 114 minutes, the sense samples 67 and the hold and write
-samples 28. On a two-core machine the sign-off alone would take about 117 minutes, at the edge of
-CI's 120. A second clean-clone run, of commit 8d03cf7 with the same netlists and benches, took
-216 CPU minutes and 36 min 27 s of wall time, but its longest run, `pattern_lv` at ss_cold, took
-730 s, over the 12 minutes allowed to one run. The steps taken and their figures are in
+All runs together took about 288 CPU minutes (17,246 s), and the planted faults' reruns 102 s
+more: 289 against the budget of 200. The pattern runs took 129 minutes, the sense samples 77,
+the hold and write samples 28, the access runs 22, and the model, march and yield runs 23 (the
+flow 1.1 and the logic bench 0.5). The longest single run, `pattern_lv` at ss_cold, took 817 s,
+over the 12 minutes allowed to one run. The whole of `.ci/run`, with the pytest suite, took
+46 min 31 s of wall time. Both misses stand in `signoff/pending` (key `ci_cpu_budget`). The
+pattern decks ran 5 to 20 % longer here than in the run of d689dc1, with the same devices and a
+looser voltage tolerance, and the sense samples 10 to 35 % longer with no change at all. The steps taken and their figures are in
 `doc/failures.rst`.
 
 ## Files
