@@ -265,7 +265,8 @@ OpenSTA on the routed control, and the kit's cell netlists for the path of ``act
      - Fix
      - Covered by
    * - R25
-     - Run at ss_cold, 1.35 V, 12 ns cycle, harness carrying the routed delays: ``done`` falls
+     - Run at ss_cold, 1.35 V, 12 ns cycle, harness carrying the routed delays of the gate
+       variant (2.88 and 5.76 ns to the outputs, 1.27 and 2.70 ns to clear ``act``): ``done`` falls
        4.0 ns after the second clock edge, while the routed flop of ``act`` can leave its clear
        at most 0.67 ns after the edge, so the second read never starts and Q keeps the old word.
        tAC is 12.18 ns. In fast mode at ss_cold, 1.62 V, ``done`` falls 0.05 ns before the next

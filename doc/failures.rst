@@ -483,9 +483,10 @@ outputs have moved and ``done`` has risen, not at 10 ns (74 s to 70 s a march ru
 
 The clean-clone CI run of 77dff42 still cost 289 CPU minutes (sum of the run folders' wall
 times, seven runs at a time, faults included), and its longest run, ``pattern_lv`` at ss_cold,
-took 817 s. The same decks ran 5 to 20 % longer than in the run of d689dc1, and the sense
-samples, which did not change, 10 to 35 % longer, so the machine's speed under load moves these
-sums by more than the steps above save. The new benches cost 25 minutes (model 5, march 10,
+took 817 s. A second clean-clone run, of 8ca09d4 with the same decks, cost 246 CPU minutes with
+its longest run at 730 s. In the run of 77dff42 the pattern decks ran 5 to 20 % longer than in
+the run of d689dc1, and the sense samples, which did not change, 10 to 35 % longer, so the
+machine's speed under load moves these sums by more than the steps above save. The new benches cost 25 minutes (model 5, march 10,
 yield 8, flow 1, logic bench 0.5). Both the budget and the cap on one run stand in
 ``signoff/pending``. What is left would have to come from fewer or shorter whole-macro runs,
 which the specification's rows at every corner do not allow.

@@ -417,6 +417,12 @@ pattern decks ran 5 to 20 % longer here than in the run of d689dc1, with the sam
 looser voltage tolerance, and the sense samples 10 to 35 % longer with no change at all. The steps taken and their figures are in
 `doc/failures.rst`.
 
+A second clean-clone run, of commit 8ca09d4 with the same netlists, benches and control (it
+changed only the README, the datasheet and the design failures), gave the same figure for every
+row and caught the same faults. Its run folders sum to 245 CPU minutes (faults 84 s more), its
+longest run, `pattern_lv` at tt, took 730 s, and `.ci/run` took 38 min 45 s of wall time. Both
+runs miss the budget and the cap on one run.
+
 ## Files
 
 | Folder | Contents |

@@ -63,13 +63,16 @@ Every transistor testbench gives the control 1.0 ns (fast mode) or 2.0 ns (low-v
 from CLK to its outputs, and clears `act` 0.15 ns after `done`. The control as routed by
 `flow/run.py` is slower at the kit's slow libraries (ss, -40 C, 5 % derate): 2.57 ns at 1.60 V
 and 5.17 ns at 1.35 V from CLK to its outputs, and 2.44 ns and 5.25 ns from `done` to `act`
-falling. A run of the access decks at ss_cold with a copy of the harness carrying the routed
-delays read in 5.67 ns at 1.62 V and 12.18 ns at 1.35 V, and at 1.35 V every second access of
-the 12 ns cycle was lost, because `done` fell after the next edge. With the routed control at
-that corner the low-voltage cycle must be at least about 16 ns, and the 8 ns fast cycle has no
-margin left (estimates from that run). The row `logic_setup_slow` is open for this reason. The
-kit has no slow library at 0 C, the coldest temperature of the specification, so these figures
-are pessimistic by the difference between -40 C and 0 C.
+falling. The design review ran the access decks at ss_cold with a copy of the harness carrying
+the routed delays of a variant of the control that was tried and dropped (2.88 ns and 5.76 ns to
+the outputs, 1.27 ns and 2.70 ns to clear `act`). They read in 5.67 ns at 1.62 V and 12.18 ns
+at 1.35 V, and at 1.35 V every second access of the 12 ns cycle was lost, because `done` fell
+after the next edge. The control kept is 0.3 to 0.6 ns faster to its outputs and 1.2 to 2.5 ns
+slower to clear `act`, so with it at that corner the low-voltage cycle must be at least about
+16 ns, and the 8 ns fast cycle has no margin left. Both are estimates from that run, not runs of
+the control kept. The row `logic_setup_slow` is open for this reason. The kit has no slow
+library at 0 C, the coldest temperature of the specification, and the -40 C libraries are
+likely slower than the cells at 0 C.
 
 A reset (RST_N low) that comes within one cycle of an access edge leaves the addressed word
 undefined, because in the routed control the reset reaches `act` and the request outputs along
@@ -84,7 +87,7 @@ paths of different delay.
 
 ## Operating conditions
 
-| Mode | MODE | VDD | Temperature | Cycle time |
+| Mode | MODE | VDD | Temperature | Cycle time in the testbenches |
 |---|---|---|---|---|
 | fast | 0 | 1.62 to 1.98 V | 0 to 85 C | 8 ns |
 | low-voltage | 1 | 1.35 to 1.5 V | 0 to 85 C | 12 ns |
