@@ -7,7 +7,7 @@ CELL_NETLISTS := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 
 .PHONY: all cells rtl model stim test check signoff clean
 
-all: cells rtl model stim
+all: cells rtl model stim layout
 
 cells: $(CELL_NETLISTS)
 
@@ -21,20 +21,20 @@ $(BUILD)/cells/%.spice: cells/%.sch
 rtl: $(BUILD)/rtl/ctrl_cosim.vvp
 
 # d_cosim loads the control from this file
-$(BUILD)/rtl/ctrl_cosim.vvp: rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv
+$(BUILD)/rtl/ctrl_cosim.vvp: rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv rtl/control_timing.svh
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -I rtl -s ctrl_cosim -o $@ rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv
 
 # The benches compile the model themselves; this build only catches a broken model early
 model: $(BUILD)/model/patterns.vvp
 
-$(BUILD)/model/patterns.vvp: rtl/tickselect_ctrl.sv model/tickselect.sv model/patterns.sv
+$(BUILD)/model/patterns.vvp: rtl/tickselect_ctrl.sv model/tickselect.sv model/patterns.sv rtl/control_timing.svh
 	@mkdir -p $(BUILD)/model
-	iverilog -g2012 -Wall -Wno-timescale -s patterns -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -I rtl -s patterns -o $@ rtl/tickselect_ctrl.sv model/tickselect.sv model/patterns.sv
 
 stim: $(BUILD)/stim/pattern_fast.json
 
-$(BUILD)/stim/pattern_fast.json: benches/stimulus.py
+$(BUILD)/stim/pattern_fast.json: benches/stimulus.py benches/control_timing.py rtl/control_timing.svh
 	python3 benches/stimulus.py $(BUILD)/stim
 
 test: all

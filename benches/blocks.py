@@ -17,8 +17,6 @@ MODES = ("fast", "lv")
 TABLE_POINTS = 9             # line voltages 0, vdd/8 ... vdd
 SWEEP_STEPS = 64
 PROBE_CURRENT = 60e-6        # drawn from each line to measure its capacitance
-ALLOWANCE = {"fast": 1.0e-9, "lv": 2.0e-9}   # control clock-to-output, as in the benches' harness
-CLEAR_DELAY = 0.15e-9        # done to act cleared inside the control, as in the harness
 PATH_WAVES = ["v(actx)", "v(act)", "v(rwl0)", "v(rrwl)", "v(rblrep)", "v(trip)", "v(sae)", "v(done)",
               "v(q0)", "v(q1)"]
 
@@ -250,20 +248,23 @@ def path(spice, folder, header, netlist, vdd, low_voltage, v_trip):
     (folder / f"{name}.sp").write_text(sense_slice.deck(header, netlist, vdd, low_voltage))
     spice.command(f"source {name}.sp")
     spice.command("save " + " ".join(PATH_WAVES))
-    # the run stops once both outputs have moved and done has risen, not at the read limit
+    # The run stops once both outputs have moved, done has risen and act has cleared it, and
+    # done has fallen again, not at the read limit.
     half = vdd / 2
-    stages = (f"v(sae) > {half}", f"v(q0) < {half}", f"v(q1) > {half}", f"v(done) > {half}")
+    limit = sense_slice.read_limit(low_voltage)
+    stages = (f"v(sae) > {half}", f"v(q0) < {half}", f"v(q1) > {half}", f"v(done) > {half}",
+              f"v(act) < {half}", f"v(done) < {half}")
     for stage, condition in enumerate(stages):
         spice.command("delete all")
         spice.command(f"stop when {condition}")
-        spice.command(f"tran {sense_slice.STEP} {sense_slice.READ_LIMIT:.4e}" if stage == 0 else "resume")
+        spice.command(f"tran {sense_slice.STEP} {limit:.4e}" if stage == 0 else "resume")
     spice.command("delete all")
     spice.command(f"wrdata {name}.txt " + " ".join(PATH_WAVES))
     spice.command("remcirc")
     waves = sense.read_waves(folder / f"{name}.txt", PATH_WAVES)
     time = waves["time"]
-    if time[-1] >= sense_slice.READ_LIMIT * (1 - 1e-6):
-        raise BlockError(f"the {name} read did not finish within {sense_slice.READ_LIMIT * 1e9:.0f} ns")
+    if time[-1] >= limit * (1 - 1e-6):
+        raise BlockError(f"the {name} read did not finish within {limit * 1e9:.1f} ns")
 
     def up(signal, after=None):
         return sense.crossing(time, waves[signal], half, rising=True, after=after)
@@ -272,6 +273,7 @@ def path(spice, folder, header, netlist, vdd, low_voltage, v_trip):
         return sense.crossing(time, waves[signal], half, rising=False, after=after)
 
     act, trip, sae = up("v(act)"), up("v(trip)"), up("v(sae)")
+    cleared = down("v(act)", after=act)
     # the latches start on the wrong bits, so both outputs move after sae
     return {
         "t_out": act - up("v(actx)"),
@@ -283,6 +285,7 @@ def path(spice, folder, header, netlist, vdd, low_voltage, v_trip):
         "t_close": down("v(rwl0)", after=trip) - trip,
         "t_sae": sae - trip,
         "t_done": up("v(done)") - trip,
+        "t_done_fall": down("v(done)", after=cleared) - cleared,
         "t_q0": down("v(q0)", after=sae) - sae,
         "t_q1": up("v(q1)", after=sae) - sae,
     }
@@ -301,8 +304,9 @@ def measure(config, modes=MODES):
         line_currents = currents(spice, folder, header, netlist, vdd,
                                  (False, True) if low_voltage else (False,))
         own = line_currents[low_voltage]
-        values = {"vdd": vdd, "t_allow": ALLOWANCE[mode], "t_clear": CLEAR_DELAY,
-                  "v_trip": own["v_trip"]}
+        control = sense_slice.control_delays(low_voltage)
+        values = {"vdd": vdd, "t_act": control["act"], "t_request": control["request"],
+                  "t_clear": control["clear"], "v_trip": own["v_trip"]}
         values.update(capacitances(spice, folder, header, netlist, vdd))
         values.update(path(spice, folder, header, netlist, vdd, low_voltage, own["v_trip"]))
         number = MODES.index(mode)
@@ -336,9 +340,10 @@ def run_model(folder, params_path, plusargs):
     binary = Path(folder) / "patterns.vvp"
     sources = [ROOT / "rtl" / "tickselect_ctrl.sv", ROOT / "model" / "tickselect.sv",
                ROOT / "model" / "patterns.sv"]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "patterns",
-                                  "-o", str(binary)] + [str(source) for source in sources],
-                                 capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"), "-s", "patterns",
+               "-o", str(binary)]
+    compile_run = subprocess.run(command + [str(source) for source in sources], capture_output=True,
+                                 text=True)
     if compile_run.returncode or compile_run.stderr.strip():
         raise BlockError("iverilog: " + (compile_run.stderr.strip() or "failed"))
     if params_path is not None:

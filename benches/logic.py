@@ -46,17 +46,23 @@ def read_figures(text):
     return figures, misses
 
 
-def run(folder):
+def compile_bench(folder):
     binary = folder / "logic.vvp"
     # The control RTL carries no timescale and inherits the model's, so that warning alone is off.
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", TOP, "-o", str(binary)]
+    # The cycles and path delays come from rtl/control_timing.svh.
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"), "-s", TOP,
+               "-o", str(binary)]
     compile_run = subprocess.run(command + [str(ROOT / source) for source in SOURCES],
                                  capture_output=True, text=True, timeout=TIMEOUT_S)
     (folder / "compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode or compile_run.stdout.strip() or compile_run.stderr.strip():
         raise LogicError("iverilog: " + (compile_run.stderr.strip() or compile_run.stdout.strip()
                                          or f"code {compile_run.returncode}"))
+    return binary
 
+
+def run(folder):
+    binary = compile_bench(folder)
     sim = subprocess.run(["vvp", "-n", str(binary), f"+params={PARAMS}"], cwd=folder,
                          capture_output=True, text=True, timeout=TIMEOUT_S)
     log = sim.stdout + sim.stderr

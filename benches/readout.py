@@ -157,13 +157,45 @@ def replica_delay(waves, access):
     return down[0] - up[0]
 
 
+def done_falls(waves, accesses):
+    """For each access, the time from its clock edge to done falling after it has risen.
+
+    done must fall before the next edge, or the control's clear still holds act at that edge.
+    An access whose done does not rise and fall before the run ends is given the end of the run,
+    so a lost access reads as a late fall rather than no figure.
+    """
+    time = waves["time"]
+    done = column(waves, "v(xdut.done)")
+    falls = []
+    for access in accesses:
+        start = access["clk"]
+        window = time >= start
+        half = value_at(waves, "v(vdd)", start) / 2
+        edges = crossings(time[window], done[window], half)
+        rise = next((t for t, d in edges if d > 0), None)
+        fall = next((t for t, d in edges if d < 0 and rise is not None and t > rise), None)
+        if fall is None:
+            fall = time[-1]
+        falls.append(fall - start)
+    return falls
+
+
+def done_figures(waves, accesses):
+    """Latest fall of done after its clock edge, and the least time from it to the next edge."""
+    falls = done_falls(waves, accesses)
+    margins = [access["period"] - fall for access, fall in zip(accesses, falls)]
+    return {"done_fall_ns": max(falls) * 1e9, "done_to_clock_ns": min(margins) * 1e9}
+
+
 def pattern_figures(waves, meta):
     accesses = meta["accesses"]
-    return {
+    figures = {
         "bits_correct": bits_correct(waves, accesses),
         "q_write_changes": q_changes_in_writes(waves, accesses),
         "wl_peak_pct": wordline_peak_pct(waves, accesses, meta["ramp"]),
     }
+    figures.update(done_figures(waves, accesses))
+    return figures
 
 
 def wordline_skew(waves, access):
@@ -198,6 +230,7 @@ def access_figures(waves, meta):
         fast = np.mean([replica_delay(waves, a) for a in other])
         figures["replica_lv_over_fast"] = lv / fast
     figures["bits_correct"] = bits_correct(waves, meta["accesses"])
+    figures.update(done_figures(waves, own_mode))
     return figures
 
 

@@ -6,7 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import control_timing  # noqa: E402
 from margins import sense  # noqa: E402
 
 ROWS = 16
@@ -14,7 +16,7 @@ OTHER_AMPS = 14          # RBLREF inputs besides the two live columns
 SELECTED_ROW = 0
 CLOCK_EDGE = 0.2e-9
 STEP = "50p"
-READ_LIMIT = 10e-9       # the read run stops itself once SAE has fallen
+READ_CYCLES = 2          # the read run stops itself once SAE has fallen; this ends a hung one
 SAE_LEAD = 0.2e-9        # SAE kept from before its rising edge in the replay
 DECISION_TIME = 1.0e-9   # offset amp read this long after SAE rises, or as SAE falls
 OFFSET_SPAN = 0.064
@@ -45,10 +47,21 @@ def cell_states(column, stored, vdd):
     return lines
 
 
+def control_delays(low_voltage):
+    """The routed control's delays and cycle in the slice's mode, in seconds."""
+    values = control_timing.for_mode(control_timing.read(), "lv" if low_voltage else "fast")
+    return {name: value * 1e-9 for name, value in values.items()}
+
+
+def read_limit(low_voltage):
+    return CLOCK_EDGE + READ_CYCLES * control_delays(low_voltage)["cycle"]
+
+
 def deck(header, netlist, vdd, low_voltage):
     # Column 0 reads a 0 while its other rows store 1 and never help it.
     # Column 1 reads a 1 while its other rows store 0 and leak.
     stored = {0: [0] + [1] * (ROWS - 1), 1: [1] + [0] * (ROWS - 1)}
+    control = control_delays(low_voltage)
     lines = [
         "* tickselect sense slice",
         f".include {header}",
@@ -65,21 +78,26 @@ def deck(header, netlist, vdd, low_voltage):
         "vvdda VDDA 0 {vsup}",
         "",
         "* CONTROL STAND-IN",
-        "* As in the macro's harness, ACT is set by CLK and cleared 0.15 ns after",
-        "* DONE by a digital register, then enters through a kit buffer.",
+        "* As in the macro's harness, CLK and DONE enter through kit buffers, digital",
+        "* registers give the routed control's delays of the mode, and ACT and RD leave",
+        "* through kit buffers. ACT rises first and RD follows, as after a write, and stays up.",
         f"vclk CLK 0 PWL(0 0 {CLOCK_EDGE} 0 {CLOCK_EDGE + 100e-12} {{vsup}})",
-        "aclk [CLK DONE] [clkd doned] threshold",
+        "xclkbuf CLK 0 0 VDD VDD CLKIN sky130_fd_sc_hd__buf_1",
+        "xdonebuf DONE 0 0 VDD VDD DONEIN sky130_fd_sc_hd__buf_1",
+        "aclk [CLKIN DONEIN] [clkd doned] threshold",
         "ahigh high logichigh",
         "aact high clkd NULL doned actd NULL actreg",
         "adac [actd] [ACTX] level",
         f".model threshold adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
         ".model logichigh d_pullup",
-        ".model actreg d_dff(clk_delay=1p set_delay=1p reset_delay=149p rise_delay=1p fall_delay=1p ic=0)",
-        f".model level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+        "* The clock or reset delay and the output's own delay add up to the path's delay.",
+        f".model actreg d_dff(clk_delay=1p set_delay=1p reset_delay={control['clear'] * 1e12 - 1:.0f}p"
+        f" rise_delay={control['act'] * 1e12 - 1:.0f}p fall_delay=1p ic=0)",
+        f".model level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p)",
         "xactbuf ACTX 0 0 VDD VDD ACT sky130_fd_sc_hd__buf_2",
-        "* RD rises with ACT, as after a write, and stays up.",
         "ard high clkd NULL NULL rdd NULL rdreg",
-        ".model rdreg d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
+        f".model rdreg d_dff(clk_delay=1p set_delay=1p reset_delay=1p"
+        f" rise_delay={control['request'] * 1e12 - 1:.0f}p fall_delay=1p ic=0)",
         "adacrd [rdd] [RDX] level",
         "xrdbuf RDX 0 0 VDD VDD RD sky130_fd_sc_hd__buf_2",
         f"xlvbuf {'VDD' if low_voltage else '0'} 0 0 VDD VDD LV sky130_fd_sc_hd__buf_2",
@@ -244,12 +262,13 @@ def run(spice, stop, waves, output):
     spice.command(f"wrdata {output} " + " ".join(waves))
 
 
-def read_run(spice, vdd, folder):
+def read_run(spice, vdd, low_voltage, folder):
     # Breakpoints end the run 0.3 ns after SAE falls, so the latch is read
     # after the fall at every corner without simulating idle time.
     spice.command("save " + " ".join(READ_WAVES))
     moment = 0.0
-    stages = (("rise", f"v(sae) > {vdd / 2}", f"tran {STEP} {READ_LIMIT:.4e}"),
+    limit = read_limit(low_voltage)
+    stages = (("rise", f"v(sae) > {vdd / 2}", f"tran {STEP} {limit:.4e}"),
               ("fall", f"v(sae) < {vdd / 2}", "resume"),
               ("settling", None, "resume"))
     for stage, condition, command in stages:
@@ -258,8 +277,8 @@ def read_run(spice, vdd, folder):
         spice.command(command)
         spice.command("wrdata progress.txt v(sae)")
         moment = sense.read_waves(folder / "progress.txt", ["v(sae)"])["time"][-1]
-        if moment >= READ_LIMIT * (1 - 1e-6):
-            raise sense.SimulationError(f"no SAE {stage} within {READ_LIMIT * 1e9:.0f} ns")
+        if moment >= limit * (1 - 1e-6):
+            raise sense.SimulationError(f"no SAE {stage} within {limit * 1e9:.1f} ns")
     spice.command("delete all")
     spice.command("wrdata read.txt " + " ".join(READ_WAVES))
 
@@ -275,7 +294,7 @@ def main():
     low_voltage = vdd < LOW_VOLTAGE_BELOW
     (folder / "read.sp").write_text(deck(header, netlist, vdd, low_voltage))
     spice.command("source read.sp")
-    read_run(spice, vdd, folder)
+    read_run(spice, vdd, low_voltage, folder)
     waves = sense.read_waves(folder / "read.txt", READ_WAVES)
     read = sense.read_figures(waves, vdd)
     rwl_rise = sense.crossing(waves["time"], waves["v(rwl0)"], vdd / 2, rising=True)

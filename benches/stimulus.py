@@ -2,10 +2,13 @@ import json
 import os
 import sys
 
+import control_timing
+
 EDGE = 0.1e-9
 RESET = 5e-9
 START = 10e-9
-PERIOD = {"fast": 8e-9, "lv": 12e-9}
+TIMING = control_timing.read()
+PERIOD = {mode: control_timing.for_mode(TIMING, mode)["cycle"] * 1e-9 for mode in ("fast", "lv")}
 RAMP = 20e-9
 SETTLE = 10e-9
 PINS = ["CLK", "RST_N", "CE", "WE", "MODE"] + ["A%d" % i for i in range(4)] + ["D%d" % i for i in range(16)]
@@ -40,6 +43,13 @@ def plan(bench):
         if bench == "access_lv":
             # the same reads in fast mode at this supply, to compare the replica delays
             steps += [("r", 5, 0x0000, "fast"), ("r", 10, 0xFFFF, "fast")]
+    elif bench in ("lead_fast", "lead_lv"):
+        # reads after writes and a write after a read, each to an address far from the last,
+        # then every word read back
+        mode = bench[len("lead_"):]
+        steps += [("w", 6, 0xAAAA, mode), ("r", 5, 0x0000, mode), ("w", 9, 0x5555, mode),
+                  ("r", 10, 0xFFFF, mode), ("r", 6, 0xAAAA, mode), ("r", 9, 0x5555, mode),
+                  ("r", 5, 0x0000, mode)]
     elif bench == "energy":
         # every address bit, D pin and Q output changes into the measured read, and the
         # all-zero word discharges every read bitline
@@ -55,6 +65,8 @@ def preload(bench):
     """Words stored and Q held at the start of a bench that does not judge writing them."""
     if bench in ("access_fast", "access_lv", "model_fast", "model_lv"):
         return {5: 0x0000, 10: 0xFFFF}, 0xFFFF
+    if bench in ("lead_fast", "lead_lv"):
+        return {5: 0x0000, 6: 0x5555, 9: 0xAAAA, 10: 0xFFFF}, 0x5555
     if bench == "energy":
         return {8: 0xFFFF, 7: 0x0000}, 0x0000
     if bench == "leakage":
@@ -93,7 +105,7 @@ class Wave:
     def spice(self):
         out = []
         for t, level, rail in self.points:
-            out.append("%.4gn %s" % (t * 1e9, "{%s}" % rail if level else "0"))
+            out.append("%.6gn %s" % (t * 1e9, "{%s}" % rail if level else "0"))
         return "pwl(" + " ".join(out) + ")"
 
 
@@ -140,15 +152,15 @@ def build(bench):
     lines = ["* pin stimulus, written by benches/stimulus.py"]
     for pin in PINS:
         lines.append("v%s %s_src 0 %s" % (pin.lower(), pin.lower(), waves[pin].spice()))
-    ramp = " ".join("%.4gn {%s}" % (p[0] * 1e9, p[1]) for p in supply)
+    ramp = " ".join("%.6gn {%s}" % (p[0] * 1e9, p[1]) for p in supply)
     # core, periphery, control and pin drivers each on a source of its own, so charge is read apart
     for name, net in (("vvdd", "VDD"), ("vvdda", "VDDA"), ("vvddl", "VDDL"), ("vvdrv", "VDRV")):
         lines.append("%s %s 0 pwl(%s)" % (name, net, ramp))
-    lines.append(".param t_stop=%.4gn" % (stop * 1e9))
+    lines.append(".param t_stop=%.6gn" % (stop * 1e9))
     if bench == "energy":
-        lines.append(".csparam t_cycle0=%.4gn t_cycle1=%.4gn" % (last["clk"] * 1e9, (last["clk"] + last["period"]) * 1e9))
+        lines.append(".csparam t_cycle0=%.6gn t_cycle1=%.6gn" % (last["clk"] * 1e9, (last["clk"] + last["period"]) * 1e9))
     if bench == "leakage":
-        lines.append(".csparam t_idle0=%.4gn t_idle1=%.4gn" % ((stop - 50e-9) * 1e9, stop * 1e9))
+        lines.append(".csparam t_idle0=%.6gn t_idle1=%.6gn" % ((stop - 50e-9) * 1e9, stop * 1e9))
     words, q_word = preload(bench)
     lines += initial_conditions(words, q_word)
     text = "\n".join(lines) + "\n"
@@ -163,7 +175,7 @@ def main(argv):
     out = argv[1]
     os.makedirs(out, exist_ok=True)
     for bench in ("pattern_fast", "pattern_lv", "access_fast", "access_lv", "energy", "leakage",
-                  "model_fast", "model_lv"):
+                  "model_fast", "model_lv", "lead_fast", "lead_lv"):
         text, meta = build(bench)
         with open(os.path.join(out, bench + ".sp"), "w") as f:
             f.write(text)

@@ -305,3 +305,90 @@ OpenSTA on the routed control, and the kit's cell netlists for the path of ``act
        benches fail their bit counts when ``done`` is high at an edge. Two hundred random
        accesses gave the same outputs under the old and the new harness in the reviewer's run.
      - ``pattern_fast``, ``pattern_lv``, ``access_fast`` and ``access_lv`` (bit counts)
+
+The review of the second landing found that the benches' control was faster than the kit's
+cells (R29), and a review of the amended plan found the hazard of latches that open while
+``CLK`` is low (P1). The control without its lag chain, the lag line in the decoder, the
+per-path harness and the cycles from the measured loop were then read by a reviewer who had no
+part in them, with the specification and the changed plan (cases P6 to P8). That reviewer ran
+decoder and whole-macro decks of its own on the schematic leaf cells. The figures in the fixes
+come from ``signoff sim`` runs with the extracted leaf cells, unless a run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - ``access_fast`` at ss_cold, 1.62 V, 8 ns cycle, with a copy of the harness carrying the
+       routed control's delays: ``done`` fell at 18.84 ns, after the next edge at 18.15 ns, so
+       the second read never started. The low-voltage loop was 18.4 ns against the 12 ns cycle.
+       The benches gave the control 1.0 ns, 2.0 ns and 0.15 ns, the lag chain that held ``act``
+       behind the requests sat on both its set and its clear, the model dropped ``done`` with
+       ``act``, and the flow's recovery check took ``done`` falling 1.0 ns ahead of the edge.
+     - fatal
+     - The flow inserts no lag chain. The decoder opens ``row_en`` only after ``act`` has run
+       down a lag line of four loaded inverters, and ``act`` falling closes it at once. The
+       harness, the slice's stand-in and the model carry each path's routed delay from one file
+       (``rtl/control_timing.svh``). The cycles are 9.5 ns and 19.0 ns, from loops of 8.48 ns
+       and 16.67 ns at ss_cold. The flow constrains the outputs with the same figures and checks
+       recovery with ``done`` falling as late as the benches show it. The model drops ``done``
+       ``t_done_fall`` after ``act``.
+     - rows ``logic_setup_slow``, ``done_before_clock_fast`` and ``done_before_clock_lv`` (every
+       corner), ``logic_done_recovery_slow`` and ``logic_done_recovery_fast``; ``access_fast``,
+       ``access_lv``, ``model_fast`` and ``model_lv``
+   * - P1
+     - Latches transparent while ``CLK`` is low, with a cycle 10 % above the loop, pass the
+       next address while ``WWL`` is still up, and word 0 takes word 15's data. A lead of ``act``
+       over ``rd`` also adds to RRWL's lead on the first read after a write.
+     - serious, if chosen
+     - Not chosen. The registers stay edge-triggered and the lag lives in the decoder. The lead
+       bench makes ``act`` lead the requests by 1.5 times the routed lead and writes and reads
+       distant words. The same bench with the decoder of 56756cd read a replica skew of 746 ps
+       at ss_cold, 1.35 V.
+     - rows ``lead_wordline_peak_*``, ``lead_replica_skew_*`` and ``lead_bits_*`` at ss_cold and
+       ff_hot; ``logic_act_lead_slow`` and ``logic_act_lead_fast`` hold the routed lead at two
+       thirds of the bench's
+   * - P6
+     - Hand calculation: the new cycles make ``pattern_fast`` 623 ns and ``pattern_lv`` 1119 ns
+       of simulated time, about 20 minutes for ``pattern_lv`` at ss_cold against the 12-minute
+       cap, and about 350 CPU-minutes in all against 200.
+     - serious
+     - No fix within the rows. The cycles follow the loop, and ``pattern_lv`` must read its 512
+       bits in one run. The pattern time-outs are raised, and the budget stays open.
+     - the README's run-time table; key ``ci_cpu_budget`` of ``signoff/pending``
+   * - P7
+     - Hand calculation: the harness clears ``act`` in zero time inside Icarus, so
+       ``done_before_clock_*`` at 0 may accept a ``done`` that the routed flop, with its clear
+       path and recovery time, does not see in time.
+     - moderate
+     - The flow prints how long before ``CLK`` at the pins ``done`` must fall for the flop of
+       ``act`` to recover. The clock tree's insertion delay is longer than the clear path and
+       recovery, so the figure is negative: -0.48 ns at ss_n40C_1v60, -0.98 ns at ss_n40C_1v35,
+       -0.15 ns at ff_n40C_1v95 and -0.23 ns at ff_n40C_1v56 (``flow/run.py`` on the working
+       tree). ``done`` falling by the edge is therefore enough.
+     - rows ``logic_done_recovery_slow`` and ``logic_done_recovery_fast`` (at most 0) with
+       ``done_before_clock_*``
+   * - P8
+     - The ordinary benches give every corner the slow libraries' delays, so ``act`` leads by
+       0.27 ns (fast) and 0.58 ns (low-voltage) there, more than the lead bench forced at ff_hot
+       (0.21 ns and 0.32 ns).
+     - minor
+     - The lead bench takes the larger of the two leads.
+     - rows ``lead_*`` at ff_hot
+
+Checked and found sound in the same reading, on the reviewer's decks with schematic leaf cells:
+at ss_cold, 1.35 V and a lead of 1.37 ns the address settles 0.40 to 0.57 ns before ``row_en``
+rises, ``WR`` falls 0.43 ns and ``rden`` rises 0.36 ns before the predecoded lines, and no
+unselected word line passes 0.44 % of VDD. At the end of a write at ff_hot the replica row gate
+stays shut with 190 ps to spare, and at the end of a read ``row_en`` closes at ``sae``, long
+before TRIP falls. ``done`` falls 2.02 ns before the next edge at tt and 1.2 V in low-voltage
+mode, 4.21 ns at sf_cold and 1.35 V, and 3.56 ns at ff_hot in fast mode. The reviewer's decks
+read a replica skew of -42 and -48 ps at ss_cold, 1.35 V (the read word line ahead), against
+12 to 30 ps in the project's runs with extracted leaf cells, and its harness drives the 150 fF
+``WR`` net through a buf_2 that the routed figure already includes, which errs on the safe
+side.

@@ -490,3 +490,81 @@ machine's speed under load moves these sums by more than the steps above save. T
 yield 8, flow 1, logic bench 0.5). Both the budget and the cap on one run stand in
 ``signoff/pending``. What is left would have to come from fewer or shorter whole-macro runs,
 which the specification's rows at every corner do not allow.
+
+Control on its routed timing
+----------------------------
+
+The review of the second landing ran ``access_fast`` with a copy of the harness carrying the
+routed control's delays and lost every second read at ss_cold (R29). The benches had given the
+control 1.0 ns, 2.0 ns and 0.15 ns, and the buffers that the flow inserted to hold ``act``
+behind the request outputs sat on both its set and its clear.
+
+- The flow no longer inserts those buffers. Without them the routed control takes 1.85 ns and
+  3.82 ns from CLK to ``act``, 2.10 ns and 4.37 ns to the latest request output, and 1.38 ns and
+  2.93 ns from ``done`` to ``act`` falling (ss_n40C_1v60 and ss_n40C_1v35, ``flow/run.py`` on
+  the working tree). ``act`` then leads the requests by up to 0.43 ns and 0.91 ns.
+- A decoder-only deck, with ``act``, ``ra0``, ``rd`` and ``wr`` stepping together through kit
+  buf_2 cells, showed that the decoder of 56756cd opened ``row_en`` only 0.58 ns after the
+  address buffers had settled at ss, 0 C and 1.62 V (1.09 ns at 1.35 V), and only 0.31 ns
+  (0.62 ns) after ``rden``, against leads with half again of 0.64 ns (1.36 ns). At ff, 85 C
+  and 1.5 V, ``rden`` led by 0.22 ns against the 0.58 ns by which the benches' own slow-library
+  delays make ``act`` lead there.
+- Four plain inverters added to the ``act`` path gave 0.29 ns more at ss and 1.35 V. Four
+  inverters each loaded by a 1 um by 1 um nfet gate gave 0.93 ns. ``rden`` stayed the shortest
+  margin, so ``rd_b`` now comes from a wide inverter and four NOR2s drive ``rden``, and the gate
+  loads grew to 1.5 um by 1 um. ``rden`` then rises 1.00, 1.68, 0.71 and 0.50 ns before
+  ``row_en`` at ss 1.62 V, ss 1.35 V, ff 1.5 V and ff 1.98 V.
+- A lag placed in front of the old NOR2 would also have held ``row_en`` open after ``act`` fell.
+  RBLREP precharges on ``act``, so TRIP falls, ``rden`` and ``repa`` rise again and the rows
+  could reopen before the lag had run out. The lag therefore feeds a NAND3 together with the
+  undelayed ``act``, and ``row_en`` closes 0.38 ns after ``act`` falls at ss, 1.62 V.
+- The ``lead_lv`` bench, with ``act`` leading the requests by 1.47 ns at ss_cold and 1.35 V,
+  read a replica skew of 746 ps with the decoder of 56756cd and 29.7 ps with the lag line
+  (extracted leaf cells, ``signoff sim``).
+
+``access_fast`` at ss_cold, 1.62 V grew from 4.05 ns to 5.46 ns, of which about 0.9 ns is the
+slower control and 0.55 ns the lag line.
+
+Loop longer in writes than in reads
+-----------------------------------
+
+The cycles were first set from the access benches at ss_cold, whose reads let ``done`` fall
+8.48 ns (fast, 1.62 V) and 16.67 ns (low-voltage, 1.35 V) after CLK, as 9.5 ns and 19.0 ns.
+``pattern_fast`` at ss_cold then showed ``done`` falling 8.79 ns after CLK in its writes, so
+9.5 ns was only 1.08 times the loop. The fast cycle is now 9.7 ns, and the latest fall of
+``done`` that the flow's recovery check takes comes from the pattern benches, which run writes
+as well as reads.
+
+Flow budgets that move the routed delays
+----------------------------------------
+
+With the outputs constrained by the routed delays themselves, each change of a budget by 10 ps
+moved the routed delays by up to 20 ps, and no run reached a result whose rounded figures equal
+its own budgets. The flow now aims its repair 0.3 ns past the budgets (``SETUP_SLACK_MARGIN``),
+after which the delays settled. The figures in ``rtl/control_timing.svh`` come from the run
+before the last, and the last run, constrained by them, stays within every one of them. One run
+failed on a dummy load that the clock-tree builder added with its output left floating, which
+carries no parasitics, so the tree is now built without dummy loads.
+
+Three attempts at a faster control were not kept:
+
+- A buf_2 in place of the stock port buffer on ``done`` cut the clear from 1.38 ns to 1.17 ns
+  (1v60) and from 2.94 ns to 2.49 ns (1v35), but hold repair then put dlygate4sd3 cells on the
+  inputs, and one run missed setup at ss_n40C_1v35 by 0.32 ns on CE to ``wd[15]``.
+- A clock-tree cluster of 32 sinks left the tree at two levels of clkbuf_8.
+- A clkbuf_16 root was slower, 1.95 ns from CLK to ``act`` against 1.86 ns.
+
+Sense slice read limit
+----------------------
+
+With the routed delays in the slice's control stand-in, ``sae`` falls 16.8 ns after the slice's
+clock edge at ss_cold, 1.35 V, past the fixed 10 ns read limit of the slice. The limit is now
+two cycles of the mode.
+
+Stimulus times printed with too few digits
+------------------------------------------
+
+At the 9.5 ns cycle ngspice warned that the pin sources of ``pattern_lv`` had PWL time points
+that did not increase. The stimulus writer printed times with four significant digits, so an
+edge at 102.15 ns and its end at 102.25 ns both read 102.2 ns. The times now carry six digits,
+and a test checks that every source's times increase in each bench's stimulus.

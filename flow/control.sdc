@@ -1,13 +1,36 @@
 # MODE
-# CONTROL_MODE picks the bench cycle and the clock-to-output allowance (fast by default).
+# CONTROL_MODE picks the figures of one bench mode (fast by default).
 set control_mode fast
 if {[info exists ::env(CONTROL_MODE)]} {
   set control_mode $::env(CONTROL_MODE)
 }
-array set control_cycle {fast 8.0 lv 12.0}
-array set control_allowance {fast 1.0 lv 2.0}
-set period $control_cycle($control_mode)
-set allowance $control_allowance($control_mode)
+if {$control_mode ni {fast lv}} {
+  error "CONTROL_MODE is '$control_mode', not fast or lv"
+}
+
+# CONTROL TIMING
+# The benches read the same file. CONTROL_TIMING names it because the flow copies this SDC
+# away from the tree.
+if {![info exists ::env(CONTROL_TIMING)]} {
+  error "CONTROL_TIMING is not set"
+}
+set timing_file [open $::env(CONTROL_TIMING) r]
+set timing_text [read $timing_file]
+close $timing_file
+
+proc control_figure {name} {
+  set pattern "^\\s*`define\\s+${name}\\s+(\\d+(?:\\.\\d+)?)\\s*(?://.*)?$"
+  if {![regexp -line $pattern $::timing_text -> value]} {
+    error "no `define $name in $::env(CONTROL_TIMING)"
+  }
+  return $value
+}
+
+set suffix [string toupper $control_mode]
+set period [control_figure CYCLE_$suffix]
+set clock_to_act [control_figure CLOCK_TO_ACT_$suffix]
+set clock_to_request [control_figure CLOCK_TO_REQUEST_$suffix]
+set done_fall [control_figure DONE_FALL_$suffix]
 
 # CLOCK
 create_clock -name clk -period $period [get_ports CLK]
@@ -24,21 +47,23 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X \
 set_input_delay -clock clk -max [expr {$period / 2.0}] $mcu_inputs
 set_input_delay -clock clk -min 0.0 $mcu_inputs
 
-# done can fall as late as 1.14 ns ahead of the next CLK edge (ss_cold at 1.35 V), so the
-# recovery of act's flop is checked with done falling 1.0 ns ahead of the edge in both modes.
-# It falls only after a whole access, which the benches give as 3.1 ns from CLK to Q in fast
-# mode and 5.8 ns in low-voltage mode (ff_hot at 1.62 and 1.35 V), so removal is checked
-# against floors well below those.
+# The recovery of act's flop is checked with done falling as late as the pattern benches show
+# it after CLK at ss_cold. For removal, done rises no earlier than the fastest access (3.1 ns
+# in fast mode and 5.8 ns in low-voltage mode from CLK to Q at ff_hot) and falls later still,
+# so the floors sit well below those.
 array set done_floor {fast 2.0 lv 4.0}
-set_input_delay -clock clk -max [expr {$period - 1.0}] [get_ports done]
+set_input_delay -clock clk -max $done_fall [get_ports done]
 set_input_delay -clock clk -min $done_floor($control_mode) [get_ports done]
 
 # OUTPUTS
 # Loads are the macro's gates on each net plus about 100 um of wire. wr drives the sixteen
-# write drivers and the write row gates.
+# write drivers and the write row gates. The budgets are the delays that the transistor
+# benches give the control.
+set requests [get_ports {rd wr lv ra[*] wd[*]}]
 set_load 0.03 [all_outputs]
 set_load 0.15 [get_ports wr]
-set_output_delay -clock clk -max [expr {$period - $allowance}] [all_outputs]
+set_output_delay -clock clk -max [expr {$period - $clock_to_act}] [get_ports act]
+set_output_delay -clock clk -max [expr {$period - $clock_to_request}] $requests
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # EXCEPTIONS

@@ -10,15 +10,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+TIMING = ROOT / "rtl" / "control_timing.svh"
 DESIGN = "tickselect_ctrl"
 PLATFORM = "sky130hd"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import control_timing  # noqa: E402
 
 # tag, Liberty file, bench mode, corner of the figures
 LIBRARIES = [
     ("ss_1v60", "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast", "slow"),
     ("ss_1v35", "sky130_fd_sc_hd__ss_n40C_1v35.lib", "lv", "slow"),
     ("ff_1v95", "sky130_fd_sc_hd__ff_n40C_1v95.lib", "fast", "fast"),
+    ("ff_1v56", "sky130_fd_sc_hd__ff_n40C_1v56.lib", "lv", "fast"),
 ]
+STA_FIGURES = ("setup_slack", "hold_slack", "act_earliest", "act_latest", "requests_latest",
+               "act_clear", "done_recovery_slack")
+FIGURE_LINE = re.compile(r"^figure (\w+) (-?\d+\.\d+)$")
 
 
 class FlowError(Exception):
@@ -69,6 +77,43 @@ def route_violations(work_home):
     return listed
 
 
+# FIGURES OF ONE CORNER
+def read_figures(text, tag):
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("figure"):
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise FlowError("%s: cannot read '%s'" % (tag, line))
+        name, value = match.group(1), float(match.group(2))
+        if name not in STA_FIGURES:
+            raise FlowError("%s: unknown figure %s" % (tag, name))
+        if name in figures:
+            raise FlowError("%s: %s given twice" % (tag, name))
+        if abs(value) > 1e3:
+            raise FlowError("%s at %s is %g, so nothing was timed" % (name, tag, value))
+        figures[name] = value
+    missing = [name for name in STA_FIGURES if name not in figures]
+    if missing:
+        raise FlowError("%s: no %s" % (tag, ", ".join(missing)))
+    figures["act_lead"] = figures["requests_latest"] - figures["act_earliest"]
+    return figures
+
+
+# SHARE OF THE BENCH LEAD
+# The lead bench covers LEAD_SS_<MODE> at the slow libraries and LEAD_FF_<MODE> at the fast ones.
+def lead_shares(corners, timing):
+    shares = {}
+    for mode, role, figures in corners.values():
+        lead = timing["LEAD_%s_%s" % ("SS" if role == "slow" else "FF", mode.upper())]
+        share = figures["act_lead"] / lead
+        shares[role] = max(shares.get(role, share), share)
+    if sorted(shares) != ["fast", "slow"]:
+        raise FlowError("lead shares for %s only" % ", ".join(sorted(shares)))
+    return shares
+
+
 # ONE CORNER IN OPENSTA
 def time_corner(openroad, env, results, work, tag, library, mode):
     reports = work / "sta" / tag
@@ -77,6 +122,7 @@ def time_corner(openroad, env, results, work, tag, library, mode):
                       CONTROL_ODB=str(need_file(results / "6_final.odb")),
                       CONTROL_SPEF=str(need_file(results / "6_final.spef")),
                       CONTROL_SDC=str(need_file(FLOW / "control.sdc")),
+                      CONTROL_TIMING=str(need_file(TIMING)),
                       CONTROL_REPORTS=str(reports))
     command = [openroad, "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "sta.tcl")]
     text = run(command, reports / "sta.log", corner_env)
@@ -86,15 +132,7 @@ def time_corner(openroad, env, results, work, tag, library, mode):
         missing = read_number(r"^Found (\d+) %s drivers\." % kind, annotation, "%s count" % kind)
         if int(missing[0]) != 0:
             raise FlowError("%s: %s drivers without parasitics" % (tag, missing[0]))
-
-    figures = {}
-    for name in ("setup_slack", "hold_slack", "act_earliest", "act_latest", "requests_latest",
-                 "act_clear"):
-        value = float(read_number(r"^figure %s (\S+)$" % name, text, "%s at %s" % (name, tag))[0])
-        if abs(value) > 1e3:
-            raise FlowError("%s at %s is %g, so nothing was timed" % (name, tag, value))
-        figures[name] = value
-    return figures
+    return read_figures(text, tag)
 
 
 def main():
@@ -108,9 +146,13 @@ def main():
     need_tool("yosys")
     openroad = need_tool("openroad")
     need_file(flow_home / "Makefile")
-    for name in ("config.mk", "control.sdc", "act_lag.tcl", "post_cts.tcl", "sta.tcl"):
+    for name in ("config.mk", "control.sdc", "sta.tcl"):
         need_file(FLOW / name)
     need_file(ROOT / "rtl" / (DESIGN + ".sv"))
+    try:
+        timing = control_timing.read(need_file(TIMING))
+    except control_timing.TimingError as error:
+        raise FlowError("%s: %s" % (TIMING, error))
     for _, library, _, _ in LIBRARIES:
         need_file(libraries / library)
 
@@ -129,21 +171,33 @@ def main():
     corners = {}
     for tag, library, mode, role in LIBRARIES:
         figures = time_corner(openroad, env, results, work, tag, libraries / library, mode)
-        figures["act_lag"] = figures["act_earliest"] - figures["requests_latest"]
-        figures["clock_to_output"] = max(figures["act_latest"], figures["requests_latest"])
-        corners[tag] = (role, figures)
+        # done must fall this long before CLK, at the pins, for act's flop to recover
+        mode_timing = control_timing.for_mode(timing, mode)
+        figures["done_recovery"] = (mode_timing["cycle"] - mode_timing["done_fall"]
+                                    - figures["done_recovery_slack"])
+        corners[tag] = (mode, role, figures)
     violations = route_violations(work_home)
+    shares = lead_shares(corners, timing)
 
     # FIGURES
     lines = []
     for role in ("slow", "fast"):
-        for name in ("setup_slack", "hold_slack", "act_lag"):
-            worst = min(figures[name] for kind, figures in corners.values() if kind == role)
+        for name in ("setup_slack", "hold_slack"):
+            worst = min(figures[name] for _, kind, figures in corners.values() if kind == role)
             lines.append("%s_%s_ns = %.4f" % (name, role, worst))
     lines.append("route_violations = %d" % violations)
-    for tag, (_, figures) in corners.items():
-        for name in ("setup_slack", "hold_slack", "act_lag", "clock_to_output", "act_clear"):
-            lines.append("%s_%s_ns = %.4f" % (name, tag, figures[name]))
+    for role in ("slow", "fast"):
+        lines.append("act_lead_share_%s = %.4f" % (role, shares[role]))
+    for role in ("slow", "fast"):
+        latest = max(figures["done_recovery"] for _, kind, figures in corners.values() if kind == role)
+        lines.append("done_recovery_%s_ns = %.4f" % (role, latest))
+    printed = (("setup_slack", "setup_slack"), ("hold_slack", "hold_slack"),
+               ("clock_to_act", "act_latest"), ("clock_to_act_earliest", "act_earliest"),
+               ("clock_to_request", "requests_latest"), ("done_to_clear", "act_clear"),
+               ("act_lead", "act_lead"), ("done_recovery", "done_recovery"))
+    for tag, (_, _, figures) in corners.items():
+        for label, name in printed:
+            lines.append("%s_%s_ns = %.4f" % (label, tag, figures[name]))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines.append("flow_cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))
     lines.append("flow_wall_s = %.1f" % (time.time() - start))

@@ -37,6 +37,15 @@ puts [format "figure act_earliest %.4f" [arrival [get_ports act] min -rise_to]]
 puts [format "figure act_latest %.4f" [arrival [get_ports act] max -rise_to]]
 puts [format "figure requests_latest %.4f" [latest $requests]]
 
+# RECOVERY OF ACT'S CLEAR
+# Slack with done falling as late after CLK as the benches show it at ss_cold. Taken before the
+# clear arcs are enabled, so that the only path from done is the one into the clear pin.
+set paths [find_timing_paths -fall_from [get_ports done] -path_delay max]
+if {[llength $paths] != 1} {
+  error "no recovery path from done"
+}
+puts [format "figure done_recovery_slack %.4f" [get_property [lindex $paths 0] slack]]
+
 # ACT CLEAR FROM DONE
 # Timed through the flop's clear arc, which OpenSTA leaves out by default.
 set sta_preset_clear_arcs_enabled 1

@@ -1,5 +1,6 @@
 // March, checkerboard and access-time runs of the real-number model, printing their figures.
 `timescale 1ns / 1ps
+`include "control_timing.svh"
 
 module patterns;
 
@@ -49,7 +50,7 @@ module patterns;
 
   task automatic set_mode(input logic low_voltage);
     MODE = low_voltage;
-    period = low_voltage ? 12.0 : 8.0;
+    period = low_voltage ? `CYCLE_LV : `CYCLE_FAST;
   endtask
 
   // MARCH C-

@@ -19,7 +19,8 @@ module tickselect (
   // One set a mode, each at its own supply, written by the block runs of the model bench.
   real vdd[2], v_trip[2];
   real c_rbl[2], c_ref[2], c_rep[2];                           // F
-  real t_in[2], t_allow[2], t_out[2], t_clear[2];              // ns
+  real t_in[2], t_act[2], t_request[2], t_out[2];              // ns
+  real t_clear[2], t_done_fall[2];
   real t_dec[2], t_rdec[2], t_wl_rise[2], t_rwl_rise[2];
   real t_trip[2], t_close[2], t_sae[2], t_done[2], t_q0[2], t_q1[2];
   real i_cell[2][POINTS], i_off[2][POINTS], i_ref[2][POINTS], i_rep[2][POINTS];  // A
@@ -49,7 +50,8 @@ module tickselect (
     else if (name == "c_ref")   c_ref[m] = value;
     else if (name == "c_rep")   c_rep[m] = value;
     else if (name == "t_in")    t_in[m] = value * 1e9;
-    else if (name == "t_allow") t_allow[m] = value * 1e9;
+    else if (name == "t_act")   t_act[m] = value * 1e9;
+    else if (name == "t_request") t_request[m] = value * 1e9;
     else if (name == "t_out")   t_out[m] = value * 1e9;
     else if (name == "t_clear") t_clear[m] = value * 1e9;
     else if (name == "t_dec")   t_dec[m] = value * 1e9;
@@ -60,6 +62,7 @@ module tickselect (
     else if (name == "t_close") t_close[m] = value * 1e9;
     else if (name == "t_sae")   t_sae[m] = value * 1e9;
     else if (name == "t_done")  t_done[m] = value * 1e9;
+    else if (name == "t_done_fall") t_done_fall[m] = value * 1e9;
     else if (name == "t_q0")    t_q0[m] = value * 1e9;
     else if (name == "t_q1")    t_q1[m] = value * 1e9;
     else $fatal(1, "model: unknown parameter %s", name);
@@ -92,7 +95,8 @@ module tickselect (
     for (int m = 0; m < 2; m++)
       if (vdd[m] <= 0 || c_rbl[m] <= 0 || c_ref[m] <= 0 || c_rep[m] <= 0 || t_dec[m] <= 0
           || t_sae[m] <= 0 || t_q0[m] <= 0 || t_q1[m] <= 0 || t_wl_rise[m] <= 0
-          || t_rwl_rise[m] <= 0 || i_cell[m][POINTS - 1] <= 0 || g_cell[m][POINTS - 1] <= 0)
+          || t_rwl_rise[m] <= 0 || i_cell[m][POINTS - 1] <= 0 || g_cell[m][POINTS - 1] <= 0
+          || t_act[m] <= 0 || t_request[m] <= 0 || t_clear[m] <= 0 || t_done_fall[m] <= 0)
         $fatal(1, "model: %s lacks parameters of mode %0d", params_file, m);
     params_loaded = 1;
   end
@@ -176,33 +180,59 @@ module tickselect (
   );
 
   // CONTROL OUTPUT DELAYS
-  // Input buffer, the clock-to-output allowance of the mode and the output buffer; done clears
-  // act after its own short path. Every output moves on the same delay, as in the benches.
-  // A change cancels any change still in flight, as a gate's output would, so a reset early in
-  // a low-voltage access, scheduled on the shorter fast delay, is not overtaken by the access.
+  // Each path has its own delay between the input and output buffers, on the mode that lv_reg
+  // holds once the edge has settled. act falls on the mode of the access that done ends, or on
+  // the fast mode after a reset, which clears lv_reg with it, as in the benches' harness. The
+  // registers of one edge update in no set order, so each process waits a #0 for all of them.
+  // A change cancels any change of the same outputs still in flight, as a gate's output would,
+  // so a reset early in a low-voltage access is not overtaken by the access it ends.
   logic        act, rd, wr, lv;
   logic [3:0]  ra;
   logic [15:0] wd;
-  realtime     delay;
-  int unsigned changes = 0;
+  int          act_mode, request_mode;
+  int          access_mode;             // mode that the last rise of act was launched on
+  realtime     act_delay, request_delay;
+  int unsigned act_changes = 0, request_changes = 0;
 
   initial {act, rd, wr, lv, ra, wd} = '0;
 
+  // ACT
   always begin
-    @(act_reg or rd_reg or wr_reg or lv_reg or ra_reg or wd_reg or posedge done);
+    @(act_reg);
     #0;
     wait (params_loaded);
-    changes++;
-    if (!act_reg && done) delay = t_in[lv] + t_clear[lv] + t_out[lv];
-    else                  delay = t_in[lv_reg] + t_allow[lv_reg] + t_out[lv_reg];
-    fork
-      settle(changes, {act_reg, rd_reg, wr_reg, lv_reg, ra_reg, wd_reg}, delay);
+    act_changes++;
+    act_mode = lv_reg === 1'b1;
+    act_delay = t_in[act_mode] + (act_reg === 1'b1 ? t_act[act_mode] : t_clear[act_mode])
+        + t_out[act_mode];
+    fork settle_act(act_changes, act_reg, act_mode, act_delay); join_none
+  end
+
+  task automatic settle_act(input int unsigned change, input logic state, input int mode,
+                            input realtime wait_ns);
+    #(wait_ns);
+    if (change == act_changes) begin
+      if (state === 1'b1) access_mode = mode;
+      act = state;
+    end
+  endtask
+
+  // REQUEST OUTPUTS
+  always begin
+    @(rd_reg or wr_reg or lv_reg or ra_reg or wd_reg);
+    #0;
+    wait (params_loaded);
+    request_changes++;
+    request_mode = lv_reg === 1'b1;
+    request_delay = t_in[request_mode] + t_request[request_mode] + t_out[request_mode];
+    fork settle_request(request_changes, {rd_reg, wr_reg, lv_reg, ra_reg, wd_reg}, request_delay);
     join_none
   end
 
-  task automatic settle(input int unsigned change, input logic [24:0] state, input realtime wait_ns);
+  task automatic settle_request(input int unsigned change, input logic [23:0] state,
+                                input realtime wait_ns);
     #(wait_ns);
-    if (change == changes) {act, rd, wr, lv, ra, wd} = state;
+    if (change == request_changes) {rd, wr, lv, ra, wd} = state;
   endtask
 
   // ARRAY AND READ PATH
@@ -219,32 +249,53 @@ module tickselect (
     for (int a = 0; a < 16; a++) memory[a] = 'x;
   end
 
+  // first word line to leave ground after act, ns
+  function automatic real word_lines_open(int m);
+    real read_row, replica_row;
+    read_row = t_dec[m] - t_wl_rise[m] / 2;
+    replica_row = t_rdec[m] - t_rwl_rise[m] / 2;
+    return read_row < replica_row ? read_row : replica_row;
+  endfunction
+
   // One access from act rising: word lines after the decoder, each line falling at its cells'
   // current into its capacitance until RBLREP crosses the trip level, the rows closing after
   // the trip inverter, each bit decided at sae as RBL against RBLREF less the offset, and Q
   // after the latch and driver.
   always @(posedge act) begin : access
     int          m;
-    realtime     start, now, tripped;
+    realtime     start, now, tripped, opening;
     real         read_drive, reference_drive, replica_drive;
     logic [3:0]  row;
     logic [15:0] word, data;
-    logic        reading, writing, rows_on;
+    logic        reading, writing, rows_on, opened;
     if (!params_loaded) $fatal(1, "model: an access needs +params=FILE");
-    m = lv ? 1 : 0;
-    row = ra;
-    reading = rd;
-    writing = wr;
-    data = wd;
     start = $realtime;
-    word = memory[row];
-    for (int b = 0; b < 16; b++) rbl[b] = vdd[m];
-    rblref = vdd[m];
-    rblrep = vdd[m];
+    opening = word_lines_open(access_mode);
+    m = -1;
+    opened = 1'b0;
     tripped = -1.0;
 
     // DISCHARGE
     while (act) begin
+      // act reaches the array ahead of the request outputs, so the access follows ra, rd, wr,
+      // wd and lv as the array sees them until a word line leaves ground on the decoder timing
+      // of the mode act was launched on, and holds them from then on. lv then picks the
+      // parameter set, and a change of it before that restarts the lines at its mode's supply.
+      if (!opened) begin
+        if ((lv === 1'b1 ? 1 : 0) != m) begin
+          m = lv === 1'b1 ? 1 : 0;
+          for (int b = 0; b < 16; b++) rbl[b] = vdd[m];
+          rblref = vdd[m];
+          rblrep = vdd[m];
+        end
+        row = ra;
+        reading = rd;
+        writing = wr;
+        data = wd;
+        word = memory[row];
+        opened = $realtime - start + STEP >= opening;
+      end
+
       #(STEP);
       now = $realtime - start;
       if (tripped >= 0 && now >= tripped + t_trip[m] + t_sae[m]) break;
@@ -283,6 +334,7 @@ module tickselect (
           if (t_done[m] > t_sae[m]) #(t_done[m] - t_sae[m]);
           done = 1'b1;
           wait (!act);
+          #(t_done_fall[m]);
           done = 1'b0;
           sae = 1'b0;
         end

@@ -1,18 +1,18 @@
-// Testbench wrapper that runs tickselect_ctrl in d_cosim with the routed control's output delays.
+// Testbench wrapper that runs tickselect_ctrl in d_cosim on the routed control's own delays.
 `timescale 1ns / 1ps
+`include "control_timing.svh"
 
 // d_cosim gives the first node of an instance to the leftmost bit of a vector, so both vectors
 // are declared ascending and bit 0 is the first node.
-module ctrl_cosim (
+module ctrl_cosim #(
+    parameter real LEAD = 0.0  // forced lead of act over the requests, ns; 0 keeps the routed figures
+) (
     input  wire [0:25] pins,   // CLK RST_N CE WE MODE A0..A3 D0..D15 DONE
     output reg  [0:23] drive   // ACT RD WR LV RA0..RA3 WD0..WD15
 );
 
-  // d_cosim adds its own 0.1 ns to every output (spice/ctrl.sp), so these are the allowances of
-  // 1.0 ns, 2.0 ns and 0.15 ns less that
-  localparam realtime FAST_DELAY = 0.9;
-  localparam realtime LV_DELAY = 1.9;
-  localparam realtime CLEAR_DELAY = 0.05;
+  // d_cosim adds its own 0.1 ns to every output (spice/ctrl.sp)
+  localparam realtime COSIM = 0.1;
 
   wire        done = pins[25];
   wire [3:0]  address;
@@ -49,27 +49,57 @@ module ctrl_cosim (
       .wd   (write_data)
   );
 
-  // OUTPUT DELAYS
+  // PATH DELAYS
+  function automatic realtime act_rise(input logic low_voltage);
+    return (low_voltage ? `CLOCK_TO_ACT_LV : `CLOCK_TO_ACT_FAST) - COSIM;
+  endfunction
+
+  function automatic realtime act_clear(input logic low_voltage);
+    return (low_voltage ? `DONE_TO_CLEAR_LV : `DONE_TO_CLEAR_FAST) - COSIM;
+  endfunction
+
+  function automatic realtime request(input logic low_voltage);
+    if (LEAD > 0) return act_rise(low_voltage) + LEAD;
+    return (low_voltage ? `CLOCK_TO_REQUEST_LV : `CLOCK_TO_REQUEST_FAST) - COSIM;
+  endfunction
+
+  // ACT
   // The registers of one edge update in no set order, so the #0 waits until all of them have
-  // before the new lv picks the delay. Every output then moves on exactly the same delay. A
-  // change cancels any change still in flight, so a reset early in a low-voltage access, on the
-  // shorter fast delay, is not overtaken by the access it ends.
-  realtime     delay;
-  int unsigned changes = 0;
+  // before the new lv picks the delay. A change cancels a change still in flight, so a reset
+  // early in a low-voltage access is not overtaken by the access it ends. done wakes the
+  // process too, because it clears act through the flop's clear.
+  realtime     act_delay;
+  int unsigned act_changes = 0;
 
   always begin
-    @(state or posedge done);
+    @(state[0] or posedge done);
     #0;
-    changes++;
-    // done clears act alone, long after the edge's changes have settled
-    if (!state[0] && done) delay = CLEAR_DELAY;
-    else                   delay = state[3] ? LV_DELAY : FAST_DELAY;
-    fork settle(changes, state, delay); join_none
+    act_changes++;
+    act_delay = state[0] ? act_rise(state[3]) : act_clear(state[3]);
+    fork settle_act(act_changes, state[0], act_delay); join_none
   end
 
-  task automatic settle(input int unsigned change, input logic [0:23] outputs, input realtime wait_ns);
+  task automatic settle_act(input int unsigned change, input logic value, input realtime wait_ns);
     #(wait_ns);
-    if (change == changes) drive = outputs;
+    if (change == act_changes) drive[0] = value;
+  endtask
+
+  // REQUESTS
+  realtime     request_delay;
+  int unsigned request_changes = 0;
+
+  always begin
+    @(state[1:23]);
+    #0;
+    request_changes++;
+    request_delay = request(state[3]);
+    fork settle_requests(request_changes, state[1:23], request_delay); join_none
+  end
+
+  task automatic settle_requests(input int unsigned change, input logic [1:23] values,
+                                 input realtime wait_ns);
+    #(wait_ns);
+    if (change == request_changes) drive[1:23] = values;
   endtask
 
 endmodule

@@ -14,14 +14,26 @@ xab3 RA3 ra3_b VDD VSS dec_inv
 xat3 ra3_b ra3_t VDD VSS dec_inv
 
 * PREDECODE ENABLE
-* Four stages against the address buffers' two, so no predecoded line rises on the old address.
+* The routed control may raise act ahead of ra, rd and wr, so row_en opens only after act has
+* run down the lag line. The lag covers act's lead at the control's slowest library with half
+* again to spare, and rden's late rise after a write as well. act falling closes row_en without
+* the lag, because the replica precharges on act and reopens the row gates through the trip.
 * The row predecoders close at sae too, behind the read rows, which close at the trip.
 * The replica predecoders hang on the same row_en, so the replica row opens and closes with the
 * read row; RBLREP stays low after its word line falls, because it precharges on act alone.
 xen1 ACT act1 VDD VSS dec_inv
 xen2 act1 act2 VDD VSS dec_inv
-xen3 act2 act3 VDD VSS dec_inv
-xen5 act3 SAE row_en VDD VSS dec_nor2
+xsaeb SAE sae_b VDD VSS dec_inv
+xen3 act2 lag_b VDD VSS dec_inv
+Xlagc0 VSS lag_b VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ gate load
+xen4 lag_b lag1 VDD VSS dec_inv
+Xlagc1 VSS lag1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ gate load
+xen5 lag1 lag2_b VDD VSS dec_inv
+Xlagc2 VSS lag2_b VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ gate load
+xen6 lag2_b lag VDD VSS dec_inv
+Xlagc3 VSS lag VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ gate load
+xen7 act2 lag sae_b row_en_b VDD VSS dec_nand3
+xen8 row_en_b row_en VDD VSS dec_pinv
 Crow_en row_en VSS 6f  $ wire to the ten predecode gates
 
 * PREDECODER PA (RA1 RA0)
@@ -54,11 +66,13 @@ Cpb3 pb3 VSS 8f  $ wire across the 16 rows
 
 * READ ENABLE
 * The read rows close at the replica trip, ahead of sae, so the read bitlines stop falling soon
-* after the amps sample. Two NOR2s in parallel bring rden up before the predecoded lines on a
-* read after a write or reset; one left the row gates waiting on rden at ss and 1.35 V.
-xrdb RD rd_b VDD VSS dec_inv
+* after the amps sample. On a read after a write or reset rd may reach the decoder after act,
+* so four NOR2s in parallel behind a wide inverter bring rden up well before row_en.
+xrdb RD rd_b VDD VSS dec_pinv
 xrden0 rd_b TRIP rden VDD VSS dec_nor2
 xrden1 rd_b TRIP rden VDD VSS dec_nor2
+xrden2 rd_b TRIP rden VDD VSS dec_nor2
+xrden3 rd_b TRIP rden VDD VSS dec_nor2
 Crden rden VSS 9f  $ wire along the 16 read row gates
 
 * READ WORD LINES
@@ -143,6 +157,8 @@ xirpb rpb_b rpb VDD VSS dec_pinv
 Crpb rpb VSS 8f  $ wire across the 16 rows
 xrepa0 VSS TRIP repa VDD VSS dec_nor2
 xrepa1 VSS TRIP repa VDD VSS dec_nor2
+xrepa2 VSS TRIP repa VDD VSS dec_nor2
+xrepa3 VSS TRIP repa VDD VSS dec_nor2
 xnra rpa rpb repa rrwl_b VDD VSS dec_nand3
 xdra rrwl_b RRWL VDD VSS dec_wldrv
 xlvb LV REPEN VDD VSS dec_inv

@@ -35,3 +35,8 @@ def test_garbled_line():
 def test_misses_without_failures():
     with pytest.raises(logic_bench.LogicError, match="listed 1 misses"):
         read("logic_uncounted.log")
+
+
+def test_bench_compiles_on_the_control_timing(tmp_path):
+    binary = logic_bench.compile_bench(tmp_path)
+    assert binary.exists() and (tmp_path / "compile.log").read_text() == ""

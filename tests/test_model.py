@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
+import control_timing  # noqa: E402
 import failure_rate  # noqa: E402
 from margins import sense  # noqa: E402
 
@@ -104,6 +105,59 @@ def test_model_typical_parameters_read_the_patterns(tmp_path):
     assert figures["failures_fast"] == 0 and figures["failures_lv"] == 0
     assert figures["bits_read_fast"] == figures["bits_read_lv"] == 1792
     assert figures["replica_lv_over_fast"] > 1.5
+
+
+def typical_parameters():
+    params = {}
+    for line in (ROOT / "model" / "typical.params").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        name, mode, index, value = line.split()
+        params[(name, int(mode), int(index))] = float(value)
+    return params
+
+
+def with_request_lead(tmp_path, lead_of_mode):
+    """typical.params with the request outputs moved to act's path plus a lead of each mode."""
+    params = typical_parameters()
+    for mode in (0, 1):
+        params[("t_request", mode, -1)] = params[("t_act", mode, -1)] + lead_of_mode(params, mode)
+    path = tmp_path / "lead.params"
+    blocks.write_params(params, path, "typical.params with a request lead of the test")
+    return path
+
+
+def rows_open(params, mode):
+    return min(params[("t_dec", mode, -1)] - params[("t_wl_rise", mode, -1)] / 2,
+               params[("t_rdec", mode, -1)] - params[("t_rwl_rise", mode, -1)] / 2)
+
+
+def test_typical_parameters_follow_the_control_timing():
+    # The logic bench checks the model's delays against the timing file, so typical.params must be
+    # written again (make model-params) whenever that file changes.
+    params = typical_parameters()
+    timing = control_timing.read()
+    for number, mode in enumerate(blocks.MODES):
+        delays = control_timing.for_mode(timing, mode)
+        assert params[("t_act", number, -1)] == pytest.approx(delays["act"] * 1e-9)
+        assert params[("t_request", number, -1)] == pytest.approx(delays["request"] * 1e-9)
+        assert params[("t_clear", number, -1)] == pytest.approx(delays["clear"] * 1e-9)
+        assert params[("t_done_fall", number, -1)] > 0
+
+
+def test_model_takes_the_request_that_the_rows_open_on(tmp_path):
+    # act leads the requests by most of the time to the first word line
+    path = with_request_lead(tmp_path, lambda params, mode: 0.8 * rows_open(params, mode))
+    figures = blocks.run_model(tmp_path, path, ["+march"])
+    assert figures["failures_fast"] == 0 and figures["failures_lv"] == 0
+
+
+def test_model_misses_requests_later_than_the_rows(tmp_path):
+    # the requests arrive once the read word line is fully up, so rows open on the last request
+    path = with_request_lead(tmp_path, lambda params, mode: params[("t_dec", mode, -1)]
+                             + params[("t_wl_rise", mode, -1)])
+    figures = blocks.run_model(tmp_path, path, ["+march"])
+    assert figures["failures_fast"] > 0 and figures["failures_lv"] > 0
 
 
 # MISMATCH HEADER

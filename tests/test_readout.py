@@ -16,7 +16,7 @@ def ramp(time, t0, v0, v1, edge=50e-12):
     return v0 + (v1 - v0) * np.clip((time - t0) / edge, 0, 1)
 
 
-def macro_waves(reads, q_delays, glitch=None, rrwl_leads=None):
+def macro_waves(reads, q_delays, glitch=None, rrwl_leads=None, done_falls=None):
     """Synthetic run: a clock edge at each access, Q moving to each read's word after its delay."""
     time = np.arange(0, len(reads) * PERIOD + 20e-9, 10e-12)
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
@@ -51,6 +51,12 @@ def macro_waves(reads, q_delays, glitch=None, rrwl_leads=None):
     for access, lead in zip(accesses, leads):
         start = access["clk"] + 1e-9 - lead
         waves["v(xdut.rrwl)"] += ramp(time, start, 0, VDD) - ramp(time, start + 2e-9, 0, VDD)
+    # done rises 4 ns after each edge and falls at that access's time
+    falls = done_falls or [7e-9] * len(accesses)
+    waves["v(xdut.done)"] = np.zeros_like(time)
+    for access, fall in zip(accesses, falls):
+        waves["v(xdut.done)"] += (ramp(time, access["clk"] + 4e-9, 0, VDD)
+                                  - ramp(time, access["clk"] + fall, 0, VDD))
     if glitch:
         name, t, height = glitch
         waves[name] += ramp(time, t, 0, height) - ramp(time, t + 0.2e-9, 0, height)
@@ -176,3 +182,38 @@ def test_wordline_peak_watches_the_supply_ramp_only():
     assert readout.wordline_peak_pct(waves, accesses, quiet) == pytest.approx(0.0, abs=1e-9)
     ramped = [[0, "vdd"], [stop - 5e-9, "vdd"], [stop, "vlv"]]
     assert readout.wordline_peak_pct(waves, accesses, ramped) == pytest.approx(50.0, abs=0.5)
+
+
+# DONE FALLING
+def test_done_figures_known_answer():
+    reads = [("r", 1, 0x0000), ("w", 2, 0xFFFF)]
+    waves, accesses = macro_waves(reads, [2e-9] * 16, done_falls=[7e-9, 8e-9])
+    figures = readout.done_figures(waves, accesses)
+    # both edges cross half supply 25 ps into their ramps
+    assert figures["done_fall_ns"] == pytest.approx(8.025, abs=0.005)
+    assert figures["done_to_clock_ns"] == pytest.approx(10.0 - 8.025, abs=0.005)
+
+
+@pytest.mark.parametrize("falls", [[6e-9, 9.5e-9, 7e-9], [9.5e-9, 6e-9, 7e-9]])
+def test_done_figures_take_the_latest(falls):
+    reads = [("r", 1, 0x0000), ("r", 2, 0xFFFF), ("w", 3, 0x1234)]
+    waves, accesses = macro_waves(reads, [2e-9] * 16, done_falls=falls)
+    figures = readout.done_figures(waves, accesses)
+    assert figures["done_to_clock_ns"] == pytest.approx(0.475, abs=0.005)
+
+
+def test_done_after_the_next_edge_is_negative():
+    reads = [("r", 1, 0x0000), ("r", 2, 0xFFFF)]
+    waves, accesses = macro_waves(reads, [2e-9] * 16, done_falls=[11e-9, 7e-9])
+    figures = readout.done_figures(waves, accesses)
+    assert figures["done_to_clock_ns"] == pytest.approx(-1.025, abs=0.005)
+
+
+def test_done_that_never_falls_reads_the_run_end():
+    waves, accesses = macro_waves([("r", 1, 0x0000)], [2e-9] * 16, done_falls=[1.0])
+    figures = readout.done_figures(waves, accesses)
+    # the run ends 20 ns after the one cycle starts at 10 ns
+    assert figures["done_to_clock_ns"] == pytest.approx(10.0 - 20.0, abs=0.02)
+    del waves["v(xdut.done)"]
+    with pytest.raises(readout.ReadoutError):
+        readout.done_figures(waves, accesses)

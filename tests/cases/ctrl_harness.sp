@@ -41,42 +41,43 @@ Cwr wr 0 5f
 Clv lv 0 5f
 
 * STIMULUS
-* Reset, a read, a clock with CE low, a low-voltage write, a fast read, then reset again.
-Vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0)
-Vclk clk 0 pwl(0 0 5n 0 5.1n {vdd} 7n {vdd} 7.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0
-+ 17n 0 17.1n {vdd} 19n {vdd} 19.1n 0 25n 0 25.1n {vdd} 27n {vdd} 27.1n 0)
-Vce ce 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0 15n 0 15.1n {vdd})
-Vwe we 0 pwl(0 0 9n 0 9.1n {vdd} 23n {vdd} 23.1n 0)
-Vmode mode 0 pwl(0 0 9n 0 9.1n {vdd} 23n {vdd} 23.1n 0)
+* Reset, a read, a clock with CE low, a low-voltage write, a fast read, then reset again. The
+* edges are far apart, because the low-voltage clear of act takes over 3 ns.
+Vrst_n rst_n 0 pwl(0 0 4n 0 4.1n {vdd} 70n {vdd} 70.1n 0)
+Vclk clk 0 pwl(0 0 5n 0 5.1n {vdd} 7n {vdd} 7.1n 0 20n 0 20.1n {vdd} 22n {vdd} 22.1n 0
++ 35n 0 35.1n {vdd} 37n {vdd} 37.1n 0 55n 0 55.1n {vdd} 57n {vdd} 57.1n 0)
+Vce ce 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0 33n 0 33.1n {vdd})
+Vwe we 0 pwl(0 0 18n 0 18.1n {vdd} 52n {vdd} 52.1n 0)
+Vmode mode 0 pwl(0 0 18n 0 18.1n {vdd} 52n {vdd} 52.1n 0)
 
 * address 5, 10, 10, 3
-Va0 a0 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0 23n 0 23.1n {vdd})
-Va1 a1 0 pwl(0 0 9n 0 9.1n {vdd})
-Va2 a2 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0)
-Va3 a3 0 pwl(0 0 9n 0 9.1n {vdd} 23n {vdd} 23.1n 0)
+Va0 a0 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0 52n 0 52.1n {vdd})
+Va1 a1 0 pwl(0 0 18n 0 18.1n {vdd})
+Va2 a2 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0)
+Va3 a3 0 pwl(0 0 18n 0 18.1n {vdd} 52n {vdd} 52.1n 0)
 
 * data A5C3, 5A3C, 5A3C, 0FF0 (hex)
-Vd0 d0 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0)
-Vd1 d1 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0)
-Vd2 d2 0 pwl(0 0 9n 0 9.1n {vdd} 23n {vdd} 23.1n 0)
-Vd3 d3 0 pwl(0 0 9n 0 9.1n {vdd} 23n {vdd} 23.1n 0)
-Vd4 d4 0 pwl(0 0 9n 0 9.1n {vdd})
-Vd5 d5 0 pwl(0 0 9n 0 9.1n {vdd})
-Vd6 d6 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0 23n 0 23.1n {vdd})
-Vd7 d7 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0 23n 0 23.1n {vdd})
-Vd8 d8 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0 23n 0 23.1n {vdd})
-Vd9 d9 0 pwl(0 0 9n 0 9.1n {vdd})
-Vd10 d10 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0 23n 0 23.1n {vdd})
-Vd11 d11 0 pwl(0 0 9n 0 9.1n {vdd})
-Vd12 d12 0 pwl(0 0 9n 0 9.1n {vdd} 23n {vdd} 23.1n 0)
-Vd13 d13 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0)
-Vd14 d14 0 pwl(0 0 9n 0 9.1n {vdd} 23n {vdd} 23.1n 0)
-Vd15 d15 0 pwl(0 0 3n 0 3.1n {vdd} 9n {vdd} 9.1n 0)
+Vd0 d0 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0)
+Vd1 d1 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0)
+Vd2 d2 0 pwl(0 0 18n 0 18.1n {vdd} 52n {vdd} 52.1n 0)
+Vd3 d3 0 pwl(0 0 18n 0 18.1n {vdd} 52n {vdd} 52.1n 0)
+Vd4 d4 0 pwl(0 0 18n 0 18.1n {vdd})
+Vd5 d5 0 pwl(0 0 18n 0 18.1n {vdd})
+Vd6 d6 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0 52n 0 52.1n {vdd})
+Vd7 d7 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0 52n 0 52.1n {vdd})
+Vd8 d8 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0 52n 0 52.1n {vdd})
+Vd9 d9 0 pwl(0 0 18n 0 18.1n {vdd})
+Vd10 d10 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0 52n 0 52.1n {vdd})
+Vd11 d11 0 pwl(0 0 18n 0 18.1n {vdd})
+Vd12 d12 0 pwl(0 0 18n 0 18.1n {vdd} 52n {vdd} 52.1n 0)
+Vd13 d13 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0)
+Vd14 d14 0 pwl(0 0 18n 0 18.1n {vdd} 52n {vdd} 52.1n 0)
+Vd15 d15 0 pwl(0 0 3n 0 3.1n {vdd} 18n {vdd} 18.1n 0)
 
 .control
 save vddl clk done act rd wr lv ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10
 + wd11 wd12 wd13 wd14 wd15
-tran 5p 35n 0 20p
+tran 5p 76n 0 20p
 
 * OUTPUT WORDS
 let half = mean(v(vddl)) / 2
@@ -89,25 +90,25 @@ let data = data + 1024 * (v(wd10) gt half) + 2048 * (v(wd11) gt half) + 4096 * (
 let data = data + 8192 * (v(wd13) gt half) + 16384 * (v(wd14) gt half) + 32768 * (v(wd15) gt half)
 
 * STATE AT EACH STEP
-meas tran flags_reset find flags at=1.9n
-meas tran address_reset find address at=1.9n
-meas tran data_reset find data at=1.9n
-meas tran flags_read find flags at=6.8n
-meas tran address_read find address at=6.8n
-meas tran data_read find data at=6.8n
-meas tran flags_idle find flags at=14.5n
-meas tran address_idle find address at=14.5n
-meas tran data_idle find data at=14.5n
-meas tran act_idle_max max v(act) from=10n to=16.5n
-meas tran flags_write find flags at=19.6n
-meas tran address_write find address at=19.6n
-meas tran data_write find data at=19.6n
-meas tran flags_fast find flags at=26.6n
-meas tran address_fast find address at=26.6n
-meas tran data_fast find data at=26.6n
-meas tran flags_rereset find flags at=34.5n
-meas tran address_rereset find address at=34.5n
-meas tran data_rereset find data at=34.5n
+meas tran flags_reset find flags at=3.9n
+meas tran address_reset find address at=3.9n
+meas tran data_reset find data at=3.9n
+meas tran flags_read find flags at=8n
+meas tran address_read find address at=8n
+meas tran data_read find data at=8n
+meas tran flags_idle find flags at=30n
+meas tran address_idle find address at=30n
+meas tran data_idle find data at=30n
+meas tran act_idle_max max v(act) from=20n to=33n
+meas tran flags_write find flags at=40n
+meas tran address_write find address at=40n
+meas tran data_write find data at=40n
+meas tran flags_fast find flags at=58n
+meas tran address_fast find address at=58n
+meas tran data_fast find data at=58n
+meas tran flags_rereset find flags at=74.5n
+meas tran address_rereset find address at=74.5n
+meas tran data_rereset find data at=74.5n
 
 * DELAYS
 meas tran act_rise_read trig v(clk) val=$&half rise=1 targ v(act) val=$&half td=4n rise=1

@@ -1,22 +1,26 @@
 // Self-checking testbench of the tickselect control, run inside the real-number model.
 `timescale 1ns / 1ps
+`include "control_timing.svh"
 
 module tickselect_tb;
 
-  localparam realtime FAST_PERIOD = 8.0;
-  localparam realtime LV_PERIOD = 12.0;
+  localparam realtime FAST_PERIOD = `CYCLE_FAST;
+  localparam realtime LV_PERIOD = `CYCLE_LV;
   localparam realtime SAMPLE_BEFORE = 0.3;   // checks run this long before the next edge
   localparam realtime SETTLE = 0.05;         // after an edge, for the control's registers
-  localparam realtime BUFFER_MAX = 0.5;      // input and output buffers on top of the allowance
+  localparam realtime BUFFER_MAX = 0.5;      // input and output buffers on top of a path's delay
   localparam realtime RESET_HOLD = 1.0;
   localparam int      SEED = 5;
   localparam int      RANDOM_ACCESSES = 200;  // in each mode
   localparam int      MISSES_SHOWN = 40;
 
-  // The typical model reads in 2.9 ns (fast) and 5.9 ns (low-voltage). The windows part at
-  // 4 ns, so that a read run in the wrong mode is caught by its timing alone.
-  localparam realtime FAST_READ_MIN = 1.5, FAST_READ_MAX = 4.0;
-  localparam realtime LV_READ_MIN = 4.0, LV_READ_MAX = 8.0;
+  // READ WINDOWS
+  // A read is timed from the mode's clock-to-act delay on, and the rest is the array's share,
+  // buffers included. In the access reads of model/patterns.sv on model/typical.params that
+  // share is 2.5 ns (fast) and 5.3 ns (low-voltage). The windows part at 3.5 ns, so that a read
+  // with the control or the array in the wrong mode is caught by its timing alone.
+  localparam realtime FAST_ARRAY_MIN = 0.5, FAST_ARRAY_MAX = 3.5;
+  localparam realtime LV_ARRAY_MIN = 3.5, LV_ARRAY_MAX = 8.0;
 
   logic        CLK = 0, RST_N = 1, CE = 0, WE = 0, MODE = 0;
   logic [3:0]  A = '0;
@@ -71,15 +75,23 @@ module tickselect_tb;
 
   // SEQUENCING MONITORS
   int      done_count = 0, sae_count = 0, q_changes = 0;
-  realtime act_rose_at = -1.0, q_changed_at = -1.0;
+  realtime act_rose_at = -1.0, act_fell_at = -1.0, request_moved_at = -1.0, q_changed_at = -1.0;
+  realtime done_rose_at = -1.0, done_fell_at = -1.0;
 
   always @(Q) begin
     q_changes++;
     q_changed_at = $realtime;
   end
 
-  always @(posedge dut.done) done_count++;
+  always @(posedge dut.done) begin
+    done_count++;
+    done_rose_at = $realtime;
+  end
+
+  always @(negedge dut.done) done_fell_at = $realtime;
   always @(posedge dut.act) act_rose_at = $realtime;
+  always @(negedge dut.act) act_fell_at = $realtime;
+  always @(dut.rd or dut.wr or dut.lv or dut.ra or dut.wd) request_moved_at = $realtime;
 
   always @(posedge dut.sae) begin
     sae_count++;
@@ -104,17 +116,20 @@ module tickselect_tb;
                               input logic [15:0] word, input logic [15:0] q_before,
                               input logic [15:0] wd, input logic low_voltage,
                               input realtime cycle);
-    realtime edge_at, allowance, delay, read_min, read_max;
+    realtime edge_at, act_path, request_path, clear_path, delay, read_min, read_max;
     int      dones, saes, q_moves;
-    logic [23:0] request;
+    logic [23:0] request, requests_before;
     edge_at = $realtime;
     dones = done_count;
     saes = sae_count;
     q_moves = q_changes;
+    requests_before = array_state();
     request = {1'b1, ~write, write, low_voltage, address, wd};
-    allowance = low_voltage ? 2.0 : 1.0;
-    read_min = low_voltage ? LV_READ_MIN : FAST_READ_MIN;
-    read_max = low_voltage ? LV_READ_MAX : FAST_READ_MAX;
+    act_path = low_voltage ? `CLOCK_TO_ACT_LV : `CLOCK_TO_ACT_FAST;
+    request_path = low_voltage ? `CLOCK_TO_REQUEST_LV : `CLOCK_TO_REQUEST_FAST;
+    clear_path = low_voltage ? `DONE_TO_CLEAR_LV : `DONE_TO_CLEAR_FAST;
+    read_min = act_path + (low_voltage ? LV_ARRAY_MIN : FAST_ARRAY_MIN);
+    read_max = act_path + (low_voltage ? LV_ARRAY_MAX : FAST_ARRAY_MAX);
 
     #(SETTLE);
     if (control_state() !== request)
@@ -123,9 +138,30 @@ module tickselect_tb;
     #(cycle - SAMPLE_BEFORE - SETTLE);
     delay = act_rose_at - edge_at;
     if (act_rose_at < edge_at) miss("act never reached the array");
-    else if (delay < allowance || delay > allowance + BUFFER_MAX)
+    else if (delay < act_path || delay > act_path + BUFFER_MAX)
       miss($sformatf("act reached the array %.3f ns after the edge, mode %b", delay, low_voltage));
+
+    // the request outputs move only where the new request differs from the last one
+    delay = request_moved_at - edge_at;
+    if (requests_before[22:0] === request[22:0]) begin
+      if (request_moved_at >= edge_at)
+        miss($sformatf("request outputs moved %.3f ns after the edge with nothing new", delay));
+    end else if (request_moved_at < edge_at) begin
+      miss("the request never reached the array");
+    end else if (delay < request_path || delay > request_path + BUFFER_MAX) begin
+      miss($sformatf("request reached the array %.3f ns after the edge, mode %b", delay,
+                     low_voltage));
+    end
+
     if (done_count - dones != 1) miss($sformatf("%0d done pulses in one access", done_count - dones));
+    delay = act_fell_at - done_rose_at;
+    if (done_rose_at < edge_at || act_fell_at < done_rose_at)
+      miss("act did not fall after done in the access");
+    else if (delay < clear_path || delay > clear_path + BUFFER_MAX)
+      miss($sformatf("act fell %.3f ns after done, mode %b", delay, low_voltage));
+    // done holds act's flop clear, so it must fall after act and before the next edge
+    if (act_fell_at < edge_at || done_fell_at < act_fell_at)
+      miss($sformatf("done did not fall after act before the next edge, mode %b", low_voltage));
     if (dut.act !== 1'b0 || dut.done !== 1'b0 || dut.sae !== 1'b0)
       miss($sformatf("access still running: act %b done %b sae %b", dut.act, dut.done, dut.sae));
     request[23] = 1'b0;

@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lead  # noqa: E402
+
+TIMING = {"CLOCK_TO_ACT_FAST": 1.8, "CLOCK_TO_REQUEST_FAST": 2.1, "DONE_TO_CLEAR_FAST": 1.4,
+          "CLOCK_TO_ACT_LV": 3.8, "CLOCK_TO_REQUEST_LV": 4.4, "DONE_TO_CLEAR_LV": 2.9,
+          "LEAD_SS_FAST": 0.6, "LEAD_SS_LV": 1.4, "LEAD_FF_FAST": 0.2, "LEAD_FF_LV": 0.9,
+          "CYCLE_FAST": 9.5, "CYCLE_LV": 19.0, "DONE_FALL_FAST": 8.6, "DONE_FALL_LV": 17.0}
+
+
+# the library's lead wins at ss, the benches' own difference at ff in fast mode, and the
+# library's again at ff in low-voltage mode
+@pytest.mark.parametrize("process, mode, expected", [
+    ("ss", "fast", 0.6), ("ss", "lv", 1.4), ("ff", "fast", 0.3), ("ff", "lv", 0.9)])
+def test_lead_takes_larger(process, mode, expected):
+    assert lead.lead_ns(TIMING, process, mode) == pytest.approx(expected)
+
+
+def test_lead_needs_ss_or_ff():
+    with pytest.raises(lead.LeadError):
+        lead.lead_ns(TIMING, "tt", "fast")
+
+
+def test_lead_needs_a_mode():
+    with pytest.raises(ValueError):
+        lead.lead_ns(TIMING, "ss", "slow")

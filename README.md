@@ -50,8 +50,10 @@ driver gate brought out: on VDDA in two rows, on REPEN (not `lv`) in eight, so t
 cells conduct in fast mode and two in low-voltage mode.
 
 A read starts at the clock edge. The control registers the request and raises `act`, which turns
-off the read-bitline precharge and, four gate stages later, opens the predecoders, so no row sees
-the old address. The selected read word line rises together with the replica word line RRWL,
+off the read-bitline precharge. The routed control may raise `act` up to 0.91 ns ahead of the
+address and `rd`, `wr` at 1.35 V, so the predecoders open only after `act` has run down a lag
+line of four loaded inverters in the decoder, which covers that lead with half again to spare.
+`act` falling closes them without the lag. The selected read word line rises together with the replica word line RRWL,
 which comes through a copy of the read row path, gate for gate and load for load. When the replica
 bitline crosses the trip inverter, the read row gates close through `rden`, and four inverter
 stages later the `sae` buffer fires the sixteen sense amps. Each amp samples its read bitline and
@@ -87,7 +89,9 @@ equal to fifteen more.
 | VSS | supply | | ground |
 
 Q is unknown until the first read after power-up. `done` must fall before the next clock edge,
-which sets the shortest cycle: the benches use 8 ns in fast mode and 12 ns in low-voltage mode.
+which sets the shortest cycle. The loop from CLK through the access and the clear of `act` to
+`done` falling is measured at ss_cold, and every bench runs at 1.1 times it or more (see the
+table of control timing below).
 The MCU changes the supply only while the macro is idle, with MODE set to 1 before VDD leaves the
 fast range.
 
@@ -120,8 +124,10 @@ conducting bit cell's on the extracted core at tt, ss_cold and ff_hot.
 control RTL itself, and everything analog becomes a few equations whose parameters come from
 block runs at the same corner. An access runs as follows.
 
-- The control's outputs reach the decoder after the clock input buffer, the clock-to-output
-  allowance of the mode and the output buffer (`t_in + t_allow + t_out`).
+- `act` reaches the decoder after the clock input buffer, the routed control's CLK-to-`act`
+  delay of the mode and the output buffer (`t_in + t_act + t_out`), and the request outputs
+  `t_in + t_request + t_out` after CLK. The access takes the requests as the array sees them
+  when its word lines open.
 - The selected read word line and RRWL rise as straight edges centred `t_dec` and `t_rdec`
   after `act`, taking `t_wl_rise` and `t_rwl_rise`.
 - Every read bitline, RBLREF and RBLREP start at the supply and fall as
@@ -133,7 +139,8 @@ block runs at the same corner. An access runs as follows.
   rows close `t_close` after TRIP, `sae` fires `t_sae` after it and `done` `t_done` after it.
 - At `sae` each bit is decided as RBL against RBLREF less the amp's offset (zero in the
   nominal model), and Q moves `t_q0` or `t_q1` later, for a 0 or a 1.
-- `done` clears `act` through the control, which drops it `t_in + t_clear + t_out` later.
+- `done` clears `act` through the control, which drops it `t_in + t_clear + t_out` later, and
+  `done` falls `t_done_fall` after `act` falls, once the replica bitline has recovered.
 
 `benches/blocks.py` measures the parameters in each mode at its own supply (the corner's `vdd`
 in fast mode and `vlv` in low-voltage mode):
@@ -145,8 +152,8 @@ in fast mode and `vlv` in low-voltage mode):
 | trip level | DC sweep of `tim_trip` |
 | C of RBL, RBLREF, RBLREP | each line as the macro builds it, word lines low and precharge off, discharged by 60 uA from 90 to 50 % of the supply |
 | `t_in` | pin driver and the control's input buffer on CLK |
-| `t_out`, `t_dec`, `t_rdec`, rise times, `t_trip`, `t_close`, `t_sae`, `t_done`, `t_q0`, `t_q1` | one read of the sense slice without mismatch, which drives its word lines through the decoder and its amps through the timing block |
-| `t_allow`, `t_clear` | the allowances of the benches' control harness (1.0 ns or 2.0 ns, and 0.15 ns) |
+| `t_out`, `t_dec`, `t_rdec`, rise times, `t_trip`, `t_close`, `t_sae`, `t_done`, `t_q0`, `t_q1`, `t_done_fall` | one read of the sense slice without mismatch, which drives its word lines through the decoder and its amps through the timing block, run on until `done` has fallen |
+| `t_act`, `t_request`, `t_clear` | the routed control's delays of the mode in `rtl/control_timing.svh`, as the harness gives them |
 
 Three command benches run the model:
 
@@ -173,9 +180,13 @@ from the march bench at tt, for the logic bench, which has no corner.
 
 `rtl/tickselect_ctrl.sv` registers the request at CLK when CE is high and raises `act`, which
 `done` clears asynchronously. Its outputs are listed below. In every transistor bench it runs in
-d_cosim through `rtl/ctrl_cosim.sv`, which delays every output by the routed control's
-allowance (1.0 ns in fast mode, 2.0 ns in low-voltage mode) and clears `act` 0.15 ns after
-`done`.
+d_cosim through `rtl/ctrl_cosim.sv`, which delays each path by the routed control's own figure
+at the kit's slow library of the mode: CLK to `act`, CLK to the request outputs, and `done` to
+`act` falling. The figures, the bench cycles and the latest fall of `done` are kept once, in
+`rtl/control_timing.svh`, which the harness, the sense slice, the model, the logic bench, the
+stimulus writer and the flow all read. Kit buffers on the harness's pins add about 0.1 ns on top,
+and its buf_2 into the 150 fF `wr` net counts that load a second time, which errs on the slow
+side.
 
 | Signal | Width | Function |
 |---|---|---|
@@ -196,10 +207,17 @@ or floating, Q included after a reset in the middle of an access. Q before the f
 power-up is unknown by design and is not counted.
 
 `flow/run.py` takes the control through the kit's stock OpenROAD flow on sky130hd and times the
-routed result with OpenSTA once for each library: ss_n40C_1v60 with the fast mode's 8 ns cycle
-and 1.0 ns allowance, ss_n40C_1v35 with the low-voltage mode's 12 ns cycle and 2.0 ns allowance,
-and ff_n40C_1v95, each with a 5 % derate. The flow constrains `act` never to rise ahead of
-`rd`, `wr`, `lv`, `ra` and `wd` at the outputs (review case S1) and prints the margin.
+routed result with OpenSTA, with a 5 % derate, at four libraries: ss_n40C_1v60 and ff_n40C_1v95
+for fast mode, ss_n40C_1v35 and ff_n40C_1v56 for low-voltage mode. The constraints take the
+mode's cycle, give `act` and the request outputs the budgets that the benches give them, and
+check the recovery of `act`'s flop with `done` falling as late as the pattern benches show it.
+For each library the script prints CLK to `act`, CLK to the latest request output, `done` to
+`act` falling, the lead of `act` (latest request less earliest `act`), and how long before CLK
+`done` must fall for the flop to recover. The control carries no buffer chain to hold `act`
+back. The lead is covered in the decoder, and the `lead_fast` and `lead_lv` benches make `act`
+lead the requests on the whole macro by 1.5 times the routed lead at ss_cold and ff_hot.
+
+CONTROL_TIMING_TABLE
 
 ## Results
 
