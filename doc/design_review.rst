@@ -312,7 +312,11 @@ cells (R29), and a review of the amended plan found the hazard of latches that o
 per-path harness and the cycles from the measured loop were then read by a reviewer who had no
 part in them, with the specification and the changed plan (cases P6 to P8). That reviewer ran
 decoder and whole-macro decks of its own on the schematic leaf cells. The figures in the fixes
-come from ``signoff sim`` runs with the extracted leaf cells, unless a run says otherwise.
+come from ``signoff sim`` runs with the extracted leaf cells, unless a run says otherwise. The
+fix for R29 also closes R23 and R25: in the clean-clone CI run of 3ead45e the routed control
+meets ``logic_setup_slow`` with 0.0058 ns, and ``done`` falls at least 0.92 ns before the next
+edge in fast-mode accesses and 2.11 ns in low-voltage ones at every corner. The reset of R27 is still not run on
+the macro, although the harness now carries each path's delay.
 
 .. list-table::
    :header-rows: 1
@@ -334,8 +338,8 @@ come from ``signoff sim`` runs with the extracted leaf cells, unless a run says 
      - The flow inserts no lag chain. The decoder opens ``row_en`` only after ``act`` has run
        down a lag line of four loaded inverters, and ``act`` falling closes it at once. The
        harness, the slice's stand-in and the model carry each path's routed delay from one file
-       (``rtl/control_timing.svh``). The cycles are 9.5 ns and 19.0 ns, from loops of 8.48 ns
-       and 16.67 ns at ss_cold. The flow constrains the outputs with the same figures and checks
+       (``rtl/control_timing.svh``). The cycles are 9.7 ns and 19.0 ns, from loops of 8.79 ns
+       and 16.89 ns at ss_cold in the pattern benches. The flow constrains the outputs with the same figures and checks
        recovery with ``done`` falling as late as the benches show it. The model drops ``done``
        ``t_done_fall`` after ``act``.
      - rows ``logic_setup_slow``, ``done_before_clock_fast`` and ``done_before_clock_lv`` (every
@@ -369,8 +373,8 @@ come from ``signoff sim`` runs with the extracted leaf cells, unless a run says 
      - The flow prints how long before ``CLK`` at the pins ``done`` must fall for the flop of
        ``act`` to recover. The clock tree's insertion delay is longer than the clear path and
        recovery, so the figure is negative: -0.48 ns at ss_n40C_1v60, -0.98 ns at ss_n40C_1v35,
-       -0.15 ns at ff_n40C_1v95 and -0.23 ns at ff_n40C_1v56 (``flow/run.py`` on the working
-       tree). ``done`` falling by the edge is therefore enough.
+       -0.15 ns at ff_n40C_1v95 and -0.23 ns at ff_n40C_1v56 (``logic_flow`` in the
+       clean-clone CI run of 3ead45e). ``done`` falling by the edge is therefore enough.
      - rows ``logic_done_recovery_slow`` and ``logic_done_recovery_fast`` (at most 0) with
        ``done_before_clock_*``
    * - P8

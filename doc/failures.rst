@@ -453,6 +453,10 @@ The row ``logic_setup_slow`` stays open in ``signoff/pending`` with the best fig
 The transistor benches keep the allowances, so their access times and cycles assume a control
 faster than the kit's cells at ss_n40C. The datasheet says so.
 
+The row closed once the benches took the routed control's own delays and the flow stopped
+inserting the lag chain (entry "Control on its routed timing" below): 0.0058 ns in the
+clean-clone CI run of 3ead45e.
+
 Flow constraints that were silently lost
 ----------------------------------------
 
@@ -501,8 +505,8 @@ behind the request outputs sat on both its set and its clear.
 
 - The flow no longer inserts those buffers. Without them the routed control takes 1.85 ns and
   3.82 ns from CLK to ``act``, 2.10 ns and 4.37 ns to the latest request output, and 1.38 ns and
-  2.93 ns from ``done`` to ``act`` falling (ss_n40C_1v60 and ss_n40C_1v35, ``flow/run.py`` on
-  the working tree). ``act`` then leads the requests by up to 0.43 ns and 0.91 ns.
+  2.93 ns from ``done`` to ``act`` falling (ss_n40C_1v60 and ss_n40C_1v35, ``logic_flow`` in
+  the clean-clone CI run of 3ead45e). ``act`` then leads the requests by up to 0.43 ns and 0.91 ns.
 - A decoder-only deck, with ``act``, ``ra0``, ``rd`` and ``wr`` stepping together through kit
   buf_2 cells, showed that the decoder of 56756cd opened ``row_en`` only 0.58 ns after the
   address buffers had settled at ss, 0 C and 1.62 V (1.09 ns at 1.35 V), and only 0.31 ns
@@ -568,3 +572,25 @@ At the 9.5 ns cycle ngspice warned that the pin sources of ``pattern_lv`` had PW
 that did not increase. The stimulus writer printed times with four significant digits, so an
 edge at 102.15 ns and its end at 102.25 ns both read 102.2 ns. The times now carry six digits,
 and a test checks that every source's times increase in each bench's stimulus.
+
+CPU budget on the routed control's cycles
+-----------------------------------------
+
+The review of the changed plan costed the new cycles before the clean-clone run (P6): 1.1 times
+the loop at ss_cold lengthens ``pattern_fast`` from 527 to 636 ns of simulated time and
+``pattern_lv`` from 759 to 1,122 ns. The clean-clone CI run of 3ead45e then cost 316 CPU minutes
+(faults included) against 200, with ``pattern_lv`` at ss_cold at 966 s, over the 12 minutes
+allowed to one run. The pattern runs took 145 minutes and the sense samples 84, 7 more than
+before, because the slice now simulates the control's own delays before and after each read. No
+step was found that shortens a run without shortening the cycle, which the loop sets, or
+splitting ``pattern_lv``, whose 512 bits one run must read. The pattern benches' time-outs went
+from 30 to 45 minutes, and the budget and the cap stay in ``signoff/pending``.
+
+Read energy on the lag line
+---------------------------
+
+``read_energy`` at tt rose from 7.20 pJ (clean-clone CI run of 77dff42) to 7.63 pJ (run of
+3ead45e), against 8 pJ. The change added the four gate-loaded inverters of the decoder's lag
+line and the wide inverter and four NOR2s on ``rden``, and the bench now integrates the supply
+charge over a 9.7 ns cycle. Their shares of the rise were not measured. No change was made, and
+the row keeps 0.37 pJ.

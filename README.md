@@ -51,7 +51,7 @@ cells conduct in fast mode and two in low-voltage mode.
 
 A read starts at the clock edge. The control registers the request and raises `act`, which turns
 off the read-bitline precharge. The routed control may raise `act` up to 0.91 ns ahead of the
-address and `rd`, `wr` at 1.35 V, so the predecoders open only after `act` has run down a lag
+address and `rd`, `wr` at 1.35 V (`logic_flow` in the clean-clone CI run of 3ead45e), so the predecoders open only after `act` has run down a lag
 line of four loaded inverters in the decoder, which covers that lead with half again to spare.
 `act` falling closes them without the lag. The selected read word line rises together with the replica word line RRWL,
 which comes through a copy of the read row path, gate for gate and load for load. When the replica
@@ -168,8 +168,8 @@ Three command benches run the model:
   1 to 12), takes the mean and sigma of the margin for each data value, and has the model
   extrapolate the failure rate of a read bit as the Gaussian tail below 0 of the worse value,
   and that of a 256-bit array read as one less the chance that every bit is right. Twelve
-  samples reach about 1.4 sigma, and the extrapolation goes about 16 sigma beyond them, which
-  the bench prints as `extrapolation_sigma`. The rate therefore rests on the margin being
+  samples reach about 1.4 sigma, and the extrapolation goes 18.7 to 21.8 sigma beyond them in
+  the clean-clone CI run of 3ead45e, which the bench prints as `extrapolation_sigma`. The rate therefore rests on the margin being
   Gaussian far past anything sampled. It says that the mean lies many sigma from 0, not that
   reads fail at that rate.
 
@@ -217,19 +217,33 @@ For each library the script prints CLK to `act`, CLK to the latest request outpu
 back. The lead is covered in the decoder, and the `lead_fast` and `lead_lv` benches make `act`
 lead the requests on the whole macro by 1.5 times the routed lead at ss_cold and ff_hot.
 
-CONTROL_TIMING_TABLE
+The figures in `rtl/control_timing.svh`, in ns:
+
+| Figure | Fast mode | Low-voltage mode | Source |
+|---|---|---|---|
+| CLK to `act` rising | 1.86 | 3.83 | routed control, ss_n40C_1v60 and ss_n40C_1v35, rounded up to 10 ps |
+| CLK to the latest request output | 2.13 | 4.41 | the same |
+| `done` rising to `act` falling | 1.38 | 2.94 | the same |
+| lead of `act` forced by the lead bench at ss_cold | 0.67 | 1.43 | 1.5 times the routed lead at the slow library |
+| lead of `act` forced by the lead bench at ff_hot | 0.27 | 0.58 | the larger of 1.5 times the lead at ff_n40C_1v95 or ff_n40C_1v56 and the difference of the two rows above, which every bench already applies |
+| loop, CLK to `done` falling at ss_cold | 8.79 | 16.89 | latest over the accesses of `pattern_fast` (1.62 V) and the low-voltage accesses of `pattern_lv` (1.35 V), from `signoff sim` runs before commit 3ead45e, and the same in its clean-clone CI run |
+| cycle of every bench and the datasheet | 9.7 | 19.0 | at least 1.1 times the loop |
+
+The flow run that gave the control's figures came before the commit that brought the file, and
+the same flow constrained by them routes within each of them. Every figure in the table is of
+the schematic with extracted leaf cells, or of the routed control.
 
 ## Results
 
-Every figure below comes from one `make check` run in a clean clone of commit 77dff42
-(2026-12-22), written into the table by `doc/plots/rows.py` from that run's reports. The bit
-cell, reference cell and replica cell are extracted from the drawn layout in every transistor
-run, and everything above them is the SPICE netlist. The row of `signoff/core.toml` runs on the
-extracted core. signoff words the rows of `signoff/tickselect.toml` "on the schematic" because
-that configuration is of kind `models`. The model rows come from the real-number model on
-parameters of that run's block runs, and the logic rows from Icarus and the routed control.
-"Worst" is the worst value over the corners and samples that the row asks for, and "Where" names
-that corner.
+Every figure below comes from one `make check` run in a clean clone of commit 3ead45e
+(2026-12-23), written into the table by `doc/plots/rows.py` from that run's reports. Both
+configurations ended in `SIGNOFF PASS`. The bit cell, reference cell and replica cell are
+extracted from the drawn layout in every transistor run, and everything above them is the SPICE
+netlist. The row of `signoff/core.toml` runs on the extracted core. signoff words the rows of
+`signoff/tickselect.toml` "on the schematic" because that configuration is of kind `models`. The
+model rows come from the real-number model on parameters of that run's block runs, and the logic
+rows from Icarus and the routed control. "Worst" is the worst value over the corners and samples
+that the row asks for, and "Where" names that corner.
 
 | Row | Limit | Worst | Where | Run | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -237,60 +251,69 @@ that corner.
 | `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | schematic, extracted leaf cells | met |
 | `pattern_fast` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `pattern_lv` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `access_fast` | at most 6 ns | 4.0505 ns | ss_cold vdd=1.62, worst of 5 values from 3.1094 to 4.0505 | `access_fast` | schematic, extracted leaf cells | met |
-| `access_lv` | at most 20 ns | 8.7955 ns | ss_cold vdd=1.35, worst of 5 values from 5.7843 to 8.7955 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_mean` | at least 0 mV | 406.54 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 406.54 to 597.11 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_spread` | at most 0.25 | 0.052587 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.052082 to 0.052587 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_mean` | at least 0 mV | 340.53 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 340.53 to 436.45 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_spread` | at most 0.25 | 0.056062 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.050691 to 0.056062 | `sense` | schematic, extracted leaf cells | met |
+| `access_fast` | at most 6 ns | 5.4639 ns | ss_cold vdd=1.62, worst of 5 values from 4.3659 to 5.4639 | `access_fast` | schematic, extracted leaf cells | met |
+| `access_lv` | at most 20 ns | 11.577 ns | ss_cold vdd=1.35, worst of 5 values from 8.2217 to 11.577 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_mean` | at least 0 mV | 443.35 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 443.35 to 655.42 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_spread` | at most 0.25 | 0.04777 | ss_cold vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.047126 to 0.04777 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_mean` | at least 0 mV | 375.8 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 375.8 to 455.81 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_spread` | at most 0.25 | 0.047652 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.044014 to 0.047652 | `sense` | schematic, extracted leaf cells | met |
 | `hold_margin_mean` | at least 0 mV | 355.59 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples, worst of 5 values from 355.59 to 416.56 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `hold_margin_spread` | at most 0.25 | 0.045305 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples, worst of 5 values from 0.023456 to 0.045305 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_mean` | at least 0 mV | 241.27 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples, worst of 10 values from 241.27 to 474.64 | `write` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_spread` | at most 0.25 | 0.11577 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples, worst of 10 values from 0.057838 to 0.11577 | `write` | extracted leaf cell (bitcell8t) | met |
-| `read_energy` | at most 8 pJ | 7.1977 pJ | tt | `energy` | schematic, extracted leaf cells | met |
-| `array_leakage` | at most 1 nA | 2.9905 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
+| `read_energy` | at most 8 pJ | 7.6273 pJ | tt | `energy` | schematic, extracted leaf cells | met |
+| `array_leakage` | at most 1 nA | 3.0381 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
 | `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | schematic, extracted leaf cells | met (stretch) |
-| `model_fast` | at most 15 % | 0.996 % | tt | `model` | model | met |
-| `model_lv` | at most 15 % | 0.309 % | tt | `model` | model | met |
+| `model_fast` | at most 15 % | 0.731 % | tt | `model` | model | met |
+| `model_lv` | at most 15 % | 0.14 % | tt | `model` | model | met |
 | `logic_bench` | at most 0 | 0 | tt | `logic_bench` | logic | met |
 | `logic_reset` | at most 0 | 0 | tt | `logic_bench` | logic | met |
-| `logic_setup_slow` | at least 0 ns | -3.1743 ns | tt | `logic_flow` | logic | missed: missed: -3.17 ns, the routed control at ss_n40C_1v35 (12 ns cycle); it needs 2.57 ns from CLK to its outputs at ss_n40C_1v60 and 5.17 ns at 1v35 against the allowances of 1.0 ns and 2.0 ns that the transistor benches give it, and the kit's dfrtp_1 alone takes about 1.02 ns and 2.10 ns there with the 5% derate; three attempts in the design failures |
-| `logic_hold_slow` | at least 0 ns | 0.2466 ns | tt | `logic_flow` | logic | met |
-| `logic_setup_fast` | at least 0 ns | 0.1527 ns | tt | `logic_flow` | logic | met |
-| `logic_hold_fast` | at least 0 ns | 0.1016 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_slow` | at least 0 ns | 0.0058 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_slow` | at least 0 ns | 0.2767 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_fast` | at least 0 ns | 1.0529 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_fast` | at least 0 ns | 0.0881 ns | tt | `logic_flow` | logic | met |
 | `logic_route` | at most 0 | 0 | tt | `logic_flow` | logic | met |
-| `wordline_peak_fast` | at most 10 % | 0.77826 % | ff_hot, worst of 5 values from 0.42582 to 0.77826 | `pattern_fast` | schematic, extracted leaf cells | met |
-| `wordline_peak_lv` | at most 10 % | 0.77826 % | ff_hot, worst of 5 values from 0.42582 to 0.77826 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `wordline_peak_fast` | at most 10 % | 0.90513 % | ff_hot, worst of 5 values from 0.43171 to 0.90513 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `wordline_peak_lv` | at most 10 % | 0.82928 % | ff_hot, worst of 5 values from 0.43171 to 0.82928 | `pattern_lv` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `replica_skew_fast` | at most 50 ps | 17.542 ps | sf_cold vdd=1.62, worst of 5 values from 13.125 to 17.542 | `access_fast` | schematic, extracted leaf cells | met |
-| `replica_skew_lv` | at most 50 ps | 24.884 ps | sf_cold vdd=1.35, worst of 5 values from 15.906 to 24.884 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_mean` | at least 0 mV | 208.11 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 208.11 to 262.89 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_spread` | at most 0.25 | 0.10236 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.083634 to 0.10236 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_mean` | at least 0 mV | 183.1 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 183.1 to 246.25 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_spread` | at most 0.25 | 0.11497 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.076814 to 0.11497 | `sense` | schematic, extracted leaf cells | met |
-| `replica_lv_slower` | at least 1.5 | 2.8908 | sf_cold vdd=1.35, worst of 5 values from 2.8908 to 4.0015 | `access_lv` | schematic, extracted leaf cells | met |
-| `rblref_headroom` | at least 0 mV | 129.66 mV | ss_cold vdd=1.35 sample 39, worst of 200 values from 129.66 to 457.14 | `sense` | schematic, extracted leaf cells | met |
-| `sense_nominal_d0` | at least 0 mV | 599.63 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
+| `replica_skew_fast` | at most 50 ps | 19.441 ps | sf_cold vdd=1.62, worst of 5 values from 9.2666 to 19.441 | `access_fast` | schematic, extracted leaf cells | met |
+| `replica_skew_lv` | at most 50 ps | 28.564 ps | sf_cold vdd=1.35, worst of 5 values from 10.677 to 28.564 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_mean` | at least 0 mV | 230.89 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 230.89 to 287.39 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_spread` | at most 0.25 | 0.087924 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.069971 to 0.087924 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_mean` | at least 0 mV | 200.27 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 200.27 to 267.44 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_spread` | at most 0.25 | 0.10083 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.068153 to 0.10083 | `sense` | schematic, extracted leaf cells | met |
+| `replica_lv_slower` | at least 1.5 | 2.9019 | sf_cold vdd=1.35, worst of 5 values from 2.9019 to 4.015 | `access_lv` | schematic, extracted leaf cells | met |
+| `rblref_headroom` | at least 0 mV | 118.42 mV | ss_cold vdd=1.35 sample 10, worst of 200 values from 118.42 to 417.2 | `sense` | schematic, extracted leaf cells | met |
+| `sense_nominal_d0` | at least 0 mV | 651.33 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
 | `model_march_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_march_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_replica_lv_slower` | at least 1.5 | 4.8095 | tt | `march` | model | met |
-| `lv_bit_failure` | at most -4.5 | -68.754 | ff_hot vdd=1.35, worst of 2 values from -76.357 to -68.754 | `yield` | model | met |
-| `lv_array_failure` | at most -2 | -66.346 | ff_hot vdd=1.35, worst of 2 values from -73.949 to -66.346 | `yield` | model | met |
-| `logic_act_lag_slow` | at least 0 ns | 0.2098 ns | tt | `logic_flow` | logic | met |
-| `logic_act_lag_fast` | at least 0 ns | 0.0908 ns | tt | `logic_flow` | logic | met |
+| `lv_bit_failure` | at most -4.5 | -89.425 | ss_cold vdd=1.35, worst of 2 values from -118.83 to -89.425 | `yield` | model | met |
+| `lv_array_failure` | at most -2 | -87.016 | ss_cold vdd=1.35, worst of 2 values from -116.42 to -87.016 | `yield` | model | met |
+| `logic_act_lead_slow` | at most 0.667 | 0.6357 | tt | `logic_flow` | logic | met |
+| `logic_act_lead_fast` | at most 0.667 | 0.6338 | tt | `logic_flow` | logic | met |
+| `done_before_clock_fast` | at least 0 ns | 0.91558 ns | ss_cold, worst of 5 values from 0.91558 to 3.4611 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `done_before_clock_lv` | at least 0 ns | 0.98339 ns | ss_cold, worst of 5 values from 0.98339 to 3.5603 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_fast` | at most 10 % | 0.46215 % | ff_hot, worst of 2 values from 0.39051 to 0.46215 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_lv` | at most 10 % | 0.55709 % | ff_hot, worst of 2 values from 0.45325 to 0.55709 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_fast` | at most 50 ps | 19.872 ps | ss_cold, worst of 2 values from 12.748 to 19.872 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_lv` | at most 50 ps | 29.712 ps | ss_cold, worst of 2 values from 19.097 to 29.712 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lead_bits_fast` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_bits_lv` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_lv` | schematic, extracted leaf cells | met |
+| `logic_done_recovery_slow` | at most 0 ns | -0.4783 ns | tt | `logic_flow` | logic | met |
+| `logic_done_recovery_fast` | at most 0 ns | -0.1529 ns | tt | `logic_flow` | logic | met |
 | `reference_over_bit` (`signoff/core.toml`) | 0.4 to 0.6 | 0.52521 | ff_hot, worst of 3 values from 0.51733 to 0.52521 | `core_refratio` | extracted | met |
 
 The margin rows print the excess over the specification's limit, so a mean of at least 0 together
-with a sigma over mean of at most 0.25 states that mean less 4 sigma meets the limit. Two rows
-are not met. The stretch row `array_leakage` is missed, because the idle current is dominated by
-the periphery on VDD (0.66 uA against 0.10 uA on VDDA in the run of d689dc1). The row
-`logic_setup_slow` is open in `signoff/pending`: the kit's flops at ss_n40C are slower than the
-allowances that the transistor benches give the control (review cases R23 and R25, and the
-datasheet). All four planted faults were caught in the same run: `amp_inputs_swapped` fails
-`sense_nominal_d0`, `repen_ungated` fails `model_replica_lv_slower`, `act_not_cleared` fails
-`logic_bench`, and `refcell_stack_one_pair` fails the LVS of the reference cell in
-`signoff/core.toml`.
+with a sigma over mean of at most 0.25 states that mean less 4 sigma meets the limit. One row is
+not met. The stretch row `array_leakage` is missed, because the idle current is dominated by the
+periphery on VDD (0.66 uA against 0.10 uA on VDDA in the run of d689dc1). With the control on its
+routed timing, `access_fast` grew from 4.05 ns to 5.46 ns at ss_cold (about 0.9 ns of it the
+control and 0.55 ns the decoder's lag line), and `read_energy` from 7.20 pJ to 7.63 pJ. All four
+planted faults were caught in the same run: `amp_inputs_swapped` fails `sense_nominal_d0`,
+`repen_ungated` fails `model_replica_lv_slower`, `act_not_cleared` fails `logic_bench`, and
+`refcell_stack_one_pair` fails the LVS of the reference cell in `signoff/core.toml`.
 
 ## What the runs are made of
 
@@ -301,8 +324,8 @@ listed here.
 |---|---|
 | Corners | Every row without a `corners` list ran at all five corners of the locked file (tt, ss_cold, ff_hot, sf_cold, fs_hot), and both temperatures where the row asks for them. The sense rows ran at ss_cold and ff_hot, as the specification asks. |
 | Transistors | Every analog block in the whole-macro benches is a transistor netlist on the kit's devices: the leaf cells netlisted from `cells/` and the SPICE levels in `spice/`. The control is the one block that is not: it runs as RTL in d_cosim, and each of its inputs and outputs passes through a kit standard-cell buffer on its own supply. |
-| Figures from simulation | `benches/readout.py` reads the waveforms that the same ngspice run wrote; `benches/hold.py`, `write.py` and `sense.py` run ngspice on the netlist that signoff hands them, once a sample, and fail when a run fails or its output can't be read. |
-| Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks, and the model bench's own access runs, keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass, a relative tolerance of 3e-3 and a voltage tolerance of 100 uV. The leakage deck judges an idle average and runs with trtol 7 alone. |
+| Figures from simulation | `benches/readout.py` reads the waveforms that the same ngspice run wrote, for the pattern and access decks and for the lead benches, which run their own deck through `benches/macro_run.py`; `benches/hold.py`, `write.py` and `sense.py` run ngspice on the netlist that signoff hands them, once a sample, and fail when a run fails or its output can't be read. |
+| Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks, the model bench's own access runs and the lead benches keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass, a relative tolerance of 3e-3 and a voltage tolerance of 100 uV. The leakage deck judges an idle average and runs with trtol 7 alone. |
 | Model | `model`, `march` and `yield` take every parameter of the real-number model from block runs of the corner on the same netlist that signoff hands them (`benches/blocks.py`), and `model` compares the model with its own whole-macro runs. `logic_bench` reads the typical parameters in `model/typical.params`. |
 | Logic | `logic_bench` runs the control RTL inside the model in Icarus, and `logic_flow` runs the stock OpenROAD flow on the same RTL. Both have no transistor corner; their rows sit at tt with that reason. |
 | Schematic or layout | The bit cell, reference cell and replica cell are simulated as extracted from `layout/core.tcl` (capacitance only) in every bench of `signoff/tickselect.toml` that uses them, the access rows included, as the specification states them. The other cells and the SPICE levels are schematics with estimated wire loads. signoff words every row of this configuration "on the schematic", because its kind is `models`; the drawn core alone is judged in `signoff/core.toml`. |
@@ -313,21 +336,23 @@ listed here.
 The word-line lead is RWL less RRWL at half supply, rising, in picoseconds. The macro's figure is
 its read of the all-0 word (word 5), the word the slice reads, taken from the waveforms of
 `access_fast` and `access_lv`; the slice prints `wl_lead_ps`. Both come from `signoff sim` runs
-without mismatch on the netlists of commit 49a0bae, with extracted leaf cells. The second RBLREP
-precharge device of d689dc1 is off during a read, and this table was not run again with it.
+without mismatch on the decoder, timing, core and control harness of commit 3ead45e, with
+extracted leaf cells. The macro's runs used a 9.5 ns fast cycle, which moves no edge of a read.
 
 | Corner | Mode | Macro lead | Slice lead |
 |---|---|---|---|
-| ss_cold, 1.62 V | fast | 5.3 | 16.3 |
-| ff_hot, 1.62 V | fast | 10.6 | 14.1 |
-| ss_cold, 1.35 V | low-voltage | 12.1 | 29.9 |
-| ff_hot, 1.35 V | low-voltage | 16.2 | 23.6 |
+| ss_cold, 1.62 V | fast | 11.7 | 17.7 |
+| ff_hot, 1.62 V | fast | 16.2 | 14.9 |
+| ss_cold, 1.35 V | low-voltage | 20.3 | 36.4 |
+| ff_hot, 1.35 V | low-voltage | 19.8 | 25.5 |
 
-The slice's read word line rises 4 to 18 ps later against RRWL than the macro's, so it samples a
-slightly smaller differential than the macro and errs on the safe side. At ss_cold, 1.62 V,
-with RBL0, RBLREF, `sae` and the amp's sampled nodes saved in the macro as well, `sae` rises 922 ps
-after RWL in the macro and 927 ps in the slice, and 0.3 ns after `sae` the two agree within 16 mV
-on RBL0, 3 mV on RBLREF and 4 mV on the sampled nodes.
+The slice's read word line rises up to 16 ps later against RRWL than the macro's, so at three of
+the four corners it samples a slightly smaller differential than the macro and errs on the safe
+side. At ff_hot, 1.62 V it rises 1.3 ps earlier. At ss_cold, 1.62 V, with RBL0, RBLREF, `sae` and
+the amp's sampled nodes saved in the macro as well, `sae` rises 1023 ps after RWL in the macro
+and 1035 ps in the slice, and 0.3 ns after `sae` the two agree within 10 mV on RBL0, 0.4 mV on
+RBLREF and 3 mV on the sampled nodes. The slice's control stand-in gives ACT, RD and the clear of
+ACT the harness's delays, within 1 ps of the harness in a side-by-side run at tt and ss_cold.
 
 ## Sign-off
 
@@ -369,77 +394,77 @@ slowed by the runs beside them.
 
 | Bench | Corner | Runs | Seconds |
 |---|---|---|---|
-| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 129 |
-| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 77 |
-| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 122 |
-| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 116 |
-| `access_fast` | tt, vdd = 1.62 V | 1 | 147 |
-| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 191 |
-| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 122 |
-| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 161 |
-| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 142 |
-| `access_lv` | tt, vdd = 1.35 V | 1 | 148 |
-| `energy` | tt | 1 | 96 |
-| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 118 (1.2 a sample) |
-| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 121 (1.2 a sample) |
-| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 116 (1.2 a sample) |
-| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
-| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 115 (1.1 a sample) |
-| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 128 |
-| `logic_bench` | none (no_corners) | 1 | 29 |
-| `logic_flow` | none (no_corners) | 1 | 69 |
-| `march` | ff_hot | 1 | 115 |
-| `march` | fs_hot | 1 | 116 |
-| `march` | sf_cold | 1 | 140 |
-| `march` | ss_cold | 1 | 115 |
-| `march` | tt | 1 | 132 |
-| `model` | tt | 1 | 320 |
-| `pattern_fast` | ff_hot | 1 | 664 |
-| `pattern_fast` | fs_hot | 1 | 629 |
-| `pattern_fast` | sf_cold | 1 | 657 |
-| `pattern_fast` | ss_cold | 1 | 666 |
-| `pattern_fast` | tt | 1 | 649 |
-| `pattern_lv` | ff_hot | 1 | 703 |
-| `pattern_lv` | fs_hot | 1 | 693 |
-| `pattern_lv` | sf_cold | 1 | 696 |
-| `pattern_lv` | ss_cold | 1 | 817 |
-| `pattern_lv` | tt | 1 | 798 |
-| `pattern_lv` | tt, vlv = 1.2 V | 1 | 759 |
-| `sense` | ff_hot, vdd = 1.35 V | 100 | 1749 (17.5 a sample) |
-| `sense` | ff_hot, vdd = 1.62 V | 30 | 513 (17.1 a sample) |
-| `sense` | ss_cold, vdd = 1.35 V | 101 | 1876 (18.6 a sample) |
-| `sense` | ss_cold, vdd = 1.62 V | 30 | 487 (16.2 a sample) |
-| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 114 (1.1 a sample) |
-| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 106 (1.1 a sample) |
-| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 108 (1.1 a sample) |
-| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 99 (1.0 a sample) |
-| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 113 (1.1 a sample) |
-| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 107 (1.1 a sample) |
-| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
-| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 117 (1.2 a sample) |
-| `write` | tt, 0 C, vdd = 1.35 V | 100 | 119 (1.2 a sample) |
-| `write` | tt, 85 C, vdd = 1.35 V | 100 | 120 (1.2 a sample) |
-| `yield` | ff_hot, vdd = 1.35 V | 1 | 202 |
-| `yield` | ss_cold, vdd = 1.35 V | 1 | 254 |
-| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 38 |
+| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 89 |
+| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 88 |
+| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 96 |
+| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 102 |
+| `access_fast` | tt, vdd = 1.62 V | 1 | 103 |
+| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 149 |
+| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 139 |
+| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 154 |
+| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 154 |
+| `access_lv` | tt, vdd = 1.35 V | 1 | 160 |
+| `energy` | tt | 1 | 103 |
+| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 64 (0.6 a sample) |
+| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 69 (0.7 a sample) |
+| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 66 (0.7 a sample) |
+| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 68 (0.7 a sample) |
+| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 60 (0.6 a sample) |
+| `lead_fast` | ff_hot | 1 | 280 |
+| `lead_fast` | ss_cold | 1 | 257 |
+| `lead_lv` | ff_hot | 1 | 315 |
+| `lead_lv` | ss_cold | 1 | 278 |
+| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 152 |
+| `logic_bench` | none (no_corners) | 1 | 36 |
+| `logic_flow` | none (no_corners) | 1 | 79 |
+| `march` | ff_hot | 1 | 103 |
+| `march` | fs_hot | 1 | 106 |
+| `march` | sf_cold | 1 | 109 |
+| `march` | ss_cold | 1 | 109 |
+| `march` | tt | 1 | 114 |
+| `model` | tt | 1 | 281 |
+| `pattern_fast` | ff_hot | 1 | 713 |
+| `pattern_fast` | fs_hot | 1 | 668 |
+| `pattern_fast` | sf_cold | 1 | 704 |
+| `pattern_fast` | ss_cold | 1 | 679 |
+| `pattern_fast` | tt | 1 | 707 |
+| `pattern_lv` | ff_hot | 1 | 835 |
+| `pattern_lv` | fs_hot | 1 | 807 |
+| `pattern_lv` | sf_cold | 1 | 833 |
+| `pattern_lv` | ss_cold | 1 | 966 |
+| `pattern_lv` | tt | 1 | 952 |
+| `pattern_lv` | tt, vlv = 1.2 V | 1 | 829 |
+| `sense` | ff_hot, vdd = 1.35 V | 100 | 2036 (20.4 a sample) |
+| `sense` | ff_hot, vdd = 1.62 V | 30 | 478 (15.9 a sample) |
+| `sense` | ss_cold, vdd = 1.35 V | 101 | 1979 (19.6 a sample) |
+| `sense` | ss_cold, vdd = 1.62 V | 30 | 573 (19.1 a sample) |
+| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 54 (0.5 a sample) |
+| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 49 (0.5 a sample) |
+| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 57 (0.6 a sample) |
+| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 50 (0.5 a sample) |
+| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 56 (0.6 a sample) |
+| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 57 (0.6 a sample) |
+| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 52 (0.5 a sample) |
+| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 54 (0.5 a sample) |
+| `write` | tt, 0 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
+| `write` | tt, 85 C, vdd = 1.35 V | 100 | 57 (0.6 a sample) |
+| `yield` | ff_hot, vdd = 1.35 V | 1 | 246 |
+| `yield` | ss_cold, vdd = 1.35 V | 1 | 258 |
+| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 41 |
 | `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 38 |
-| `core_refratio` (`signoff/core.toml`) | tt | 1 | 35 |
+| `core_refratio` (`signoff/core.toml`) | tt | 1 | 39 |
 
-All runs together took about 288 CPU minutes (17,246 s), and the planted faults' reruns 102 s
-more: 289 against the budget of 200. The pattern runs took 129 minutes, the sense samples 77,
-the hold and write samples 28, the access runs 22, and the model, march and yield runs 23 (the
-flow 1.1 and the logic bench 0.5). The longest single run, `pattern_lv` at ss_cold, took 817 s,
-over the 12 minutes allowed to one run. The whole of `.ci/run`, with the pytest suite, took
-46 min 31 s of wall time. Both misses stand in `signoff/pending` (key `ci_cpu_budget`). The
-pattern decks ran 5 to 20 % longer here than in the run of d689dc1, with the same devices and a
-looser voltage tolerance, and the sense samples 10 to 35 % longer with no change at all. The steps taken and their figures are in
+All runs together took about 314 CPU minutes (18,811 s), and the planted faults' reruns 120 s
+more: 316 against the budget of 200. The pattern runs took 145 minutes, the sense samples 84,
+the hold and write samples 15, the access runs 21, the lead runs 19, and the model, march and
+yield runs 22 (the flow 1.3 and the logic bench 0.6). The longest single run, `pattern_lv` at
+ss_cold, took 966 s, over the 12 minutes allowed to one run. The whole of `.ci/run`, with the
+pytest suite, took 51 min 25 s of wall time. Both misses stand in `signoff/pending` (key
+`ci_cpu_budget`). Against the run of 77dff42 the pattern runs grew by 16 minutes, because the
+cycles of the routed control (9.7 ns and 19.0 ns against 8 ns and 12 ns) lengthen them by 21 %
+and 48 % of simulated time, the sense samples by 7 minutes, because the slice now waits out the
+control's delays, and the lead benches are new. The steps taken and their figures are in
 `doc/failures.rst`.
-
-A second clean-clone run, of commit 8ca09d4 with the same netlists, benches and control (it
-changed only the README, the datasheet and the design failures), gave the same figure for every
-row and caught the same faults. Its run folders sum to 245 CPU minutes (faults 84 s more), its
-longest run, `pattern_lv` at tt, took 730 s, and `.ci/run` took 38 min 45 s of wall time. Both
-runs miss the budget and the cap on one run.
 
 ## Files
 

@@ -59,20 +59,14 @@ In the diagram x marks a don't-care input or an unknown output. The testbenches 
 MODE, A and D at the falling CLK edge, half a cycle ahead of the rising edge that samples them,
 and every figure below was taken that way.
 
-Every transistor testbench gives the control 1.0 ns (fast mode) or 2.0 ns (low-voltage mode)
-from CLK to its outputs, and clears `act` 0.15 ns after `done`. The control as routed by
-`flow/run.py` is slower at the kit's slow libraries (ss, -40 C, 5 % derate): 2.57 ns at 1.60 V
-and 5.17 ns at 1.35 V from CLK to its outputs, and 2.44 ns and 5.25 ns from `done` to `act`
-falling. The design review ran the access decks at ss_cold with a copy of the harness carrying
-the routed delays of a variant of the control that was tried and dropped (2.88 ns and 5.76 ns to
-the outputs, 1.27 ns and 2.70 ns to clear `act`). They read in 5.67 ns at 1.62 V and 12.18 ns
-at 1.35 V, and at 1.35 V every second access of the 12 ns cycle was lost, because `done` fell
-after the next edge. The control kept is 0.3 to 0.6 ns faster to its outputs and 1.2 to 2.5 ns
-slower to clear `act`, so with it at that corner the low-voltage cycle must be at least about
-16 ns, and the 8 ns fast cycle has no margin left. Both are estimates from that run, not runs of
-the control kept. The row `logic_setup_slow` is open for this reason. The kit has no slow
-library at 0 C, the coldest temperature of the specification, and the -40 C libraries are
-likely slower than the cells at 0 C.
+Every transistor testbench gives the control the routed control's own delays at the kit's slow
+libraries (ss, -40 C, 5 % derate), each path on its own, at every corner. The figures are those
+of the README's control timing table: 1.86 ns and 3.83 ns from CLK to `act`, 2.13 ns and
+4.41 ns to the other control outputs, and 1.38 ns and 2.94 ns from `done` to `act` falling
+(fast and low-voltage mode). The control may raise `act` ahead of the address, and the decoder's
+lag line covers that lead. The shortest cycle is the loop from CLK to `done` falling at ss_cold
+with at least 10 % to spare. The kit has no slow library at 0 C, the coldest temperature of the
+specification, and the -40 C libraries are likely slower than the cells at 0 C.
 
 A reset (RST_N low) that comes within one cycle of an access edge leaves the addressed word
 undefined, because in the routed control the reset reaches `act` and the request outputs along
@@ -80,17 +74,27 @@ paths of different delay.
 
 | Parameter | Fast mode | Low-voltage mode |
 |---|---|---|
-| tCYC, shortest cycle time, as the testbenches run it | 8 ns | 12 ns |
-| tCYC with the routed control at ss_cold (estimate, see above) | 8 ns, no margin | about 16 ns |
+| tCYC, shortest cycle time | 9.7 ns | 19.0 ns |
+| Loop, CLK to `done` falling, at ss_cold | 8.79 ns | 16.89 ns |
+| `done` falling to the next CLK edge at tCYC, least over the corners | 0.92 ns (ss_cold) | 2.11 ns (ss_cold) |
 | tAC, CLK rising to the last Q bit valid into 10 fF, limit | 6 ns | 20 ns |
-| tAC, worst of the recorded runs (tt and ss_cold) | 4.05 ns (ss_cold, 1.62 V) | 8.80 ns (ss_cold, 1.35 V) |
+| tAC, worst over the corners at the lowest supply of the mode | 5.46 ns (ss_cold, 1.62 V) | 11.58 ns (ss_cold, 1.35 V) |
+| tAC, best over the corners at the lowest supply of the mode | 4.37 ns (ff_hot, 1.62 V) | 8.22 ns (ff_hot, 1.35 V) |
+
+Every figure in the table comes from the clean-clone CI run of 3ead45e, on the schematic with
+extracted leaf cells. The loop is the latest fall of `done` over the accesses of `pattern_fast`
+(1.62 V) and of the low-voltage accesses of `pattern_lv` (1.35 V) at ss_cold, and `signoff sim`
+runs of the same netlists before that commit gave the same figures, from which the cycles were
+set. The fast-mode writes of `pattern_lv` leave the least time before the next edge in that
+bench, 0.98 ns, which the table counts as fast mode. The tAC rows come from `access_fast` and
+`access_lv`.
 
 ## Operating conditions
 
 | Mode | MODE | VDD | Temperature | Cycle time in the testbenches |
 |---|---|---|---|---|
-| fast | 0 | 1.62 to 1.98 V | 0 to 85 C | 8 ns |
-| low-voltage | 1 | 1.35 to 1.5 V | 0 to 85 C | 12 ns |
+| fast | 0 | 1.62 to 1.98 V | 0 to 85 C | 9.7 ns |
+| low-voltage | 1 | 1.35 to 1.5 V | 0 to 85 C | 19.0 ns |
 
 The testbenches hold VDD, VDDA and VDDL at the same voltage, and no run takes them apart. The
 MCU changes the supply only while the macro is idle, and it sets MODE to 1 before VDD leaves the
@@ -105,7 +109,8 @@ run applies to it.
 
 `model/tickselect.sv` is a real-number model of the macro around the control RTL, with its
 parameters measured by block runs at each corner (see the README). At tt it reads the all-0 and
-all-1 words within about 1 % of the whole macro in both modes (bench `model`). It runs March C-,
+all-1 words within 0.73 % (fast mode) and 0.14 % (low-voltage mode) of the whole macro (bench
+`model`, clean-clone CI run of 3ead45e). It runs March C-,
 the checkerboard and its inverse over the full array in both modes at every corner (bench
 `march`).
 
@@ -124,16 +129,20 @@ rate holds only as far as the margin stays Gaussian there. It shows how far the 
 The plots below were made by `doc/plots/plot.py` from runs recorded by `doc/plots/record.py`
 with `signoff sim` into `build/datasheet/`. Every run simulates the bit cell, and the reference
 and replica cells where the bench holds them, as extracted from the drawn layout (capacitance
-only). Everything above them is the SPICE schematic with estimated wire loads. The access and
+only). Everything above them is the SPICE schematic with estimated wire loads. The access runs
+were made on the files of commit 3ead45e, with the control on its routed timing. The
 failure-rate runs were made on the files of commit 4020ad8, and the sense, hold and write runs on
-those of commit 44629b8, whose cells, netlists and those three benches are the same.
+those of commit 44629b8, whose cells, netlists and those three benches are the same. The
+failure-rate and sense runs are of the slice before its control stand-in took the routed
+delays and were not run again, so their figures differ from the rows above (for example
+`lv_bit_failure`).
 
 ![Read access time against supply](access_vs_supply.png)
 
 The read access time against VDD comes from the `access_fast` bench at 1.62, 1.8 and 1.98 V
 and the `access_lv` bench at 1.35, 1.4, 1.45 and 1.5 V, at tt (27 C) and ss_cold (0 C), each a
 whole-macro run on the schematic with extracted leaf cells that reads the all-0 word 5 and the
-all-1 word 10. The slowest reads are 4.05 ns in fast mode and 8.80 ns in low-voltage mode, both
+all-1 word 10. The slowest reads are 5.46 ns in fast mode and 11.58 ns in low-voltage mode, both
 at ss_cold and the lowest supply of the mode (runs `access_fast_tt`, `access_fast_ss_cold`,
 `access_lv_tt` and `access_lv_ss_cold`). The other three corners are judged at the lowest supply
 in the specification rows.
@@ -172,7 +181,7 @@ transistor corner bears on them. The status of an open row repeats the reason th
 `signoff/pending` gave in that run.
 
 <!-- rows: written by doc/plots/rows.py -->
-Generated by doc/plots/rows.py from build/signoff/tickselect/report.json (signoff 1.6c, verdict OPEN), build/signoff/core/report.json (signoff 1.6c, verdict PASS).
+Generated by doc/plots/rows.py from build/signoff/tickselect/report.json (signoff 1.6c, verdict PASS), build/signoff/core/report.json (signoff 1.6c, verdict PASS).
 
 | Row | Limit | Worst | Where | Run | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -180,52 +189,61 @@ Generated by doc/plots/rows.py from build/signoff/tickselect/report.json (signof
 | `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | schematic, extracted leaf cells | met |
 | `pattern_fast` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `pattern_lv` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `access_fast` | at most 6 ns | 4.0505 ns | ss_cold vdd=1.62, worst of 5 values from 3.1094 to 4.0505 | `access_fast` | schematic, extracted leaf cells | met |
-| `access_lv` | at most 20 ns | 8.7955 ns | ss_cold vdd=1.35, worst of 5 values from 5.7843 to 8.7955 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_mean` | at least 0 mV | 406.54 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 406.54 to 597.11 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_spread` | at most 0.25 | 0.052587 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.052082 to 0.052587 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_mean` | at least 0 mV | 340.53 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 340.53 to 436.45 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_spread` | at most 0.25 | 0.056062 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.050691 to 0.056062 | `sense` | schematic, extracted leaf cells | met |
+| `access_fast` | at most 6 ns | 5.4639 ns | ss_cold vdd=1.62, worst of 5 values from 4.3659 to 5.4639 | `access_fast` | schematic, extracted leaf cells | met |
+| `access_lv` | at most 20 ns | 11.577 ns | ss_cold vdd=1.35, worst of 5 values from 8.2217 to 11.577 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_mean` | at least 0 mV | 443.35 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 443.35 to 655.42 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_spread` | at most 0.25 | 0.04777 | ss_cold vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.047126 to 0.04777 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_mean` | at least 0 mV | 375.8 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 375.8 to 455.81 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_spread` | at most 0.25 | 0.047652 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.044014 to 0.047652 | `sense` | schematic, extracted leaf cells | met |
 | `hold_margin_mean` | at least 0 mV | 355.59 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples, worst of 5 values from 355.59 to 416.56 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `hold_margin_spread` | at most 0.25 | 0.045305 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples, worst of 5 values from 0.023456 to 0.045305 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_mean` | at least 0 mV | 241.27 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples, worst of 10 values from 241.27 to 474.64 | `write` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_spread` | at most 0.25 | 0.11577 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples, worst of 10 values from 0.057838 to 0.11577 | `write` | extracted leaf cell (bitcell8t) | met |
-| `read_energy` | at most 8 pJ | 7.1977 pJ | tt | `energy` | schematic, extracted leaf cells | met |
-| `array_leakage` | at most 1 nA | 2.9905 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
+| `read_energy` | at most 8 pJ | 7.6273 pJ | tt | `energy` | schematic, extracted leaf cells | met |
+| `array_leakage` | at most 1 nA | 3.0381 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
 | `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | schematic, extracted leaf cells | met (stretch) |
-| `model_fast` | at most 15 % | 0.996 % | tt | `model` | model | met |
-| `model_lv` | at most 15 % | 0.309 % | tt | `model` | model | met |
+| `model_fast` | at most 15 % | 0.731 % | tt | `model` | model | met |
+| `model_lv` | at most 15 % | 0.14 % | tt | `model` | model | met |
 | `logic_bench` | at most 0 | 0 | tt | `logic_bench` | logic | met |
 | `logic_reset` | at most 0 | 0 | tt | `logic_bench` | logic | met |
-| `logic_setup_slow` | at least 0 ns | -3.1743 ns | tt | `logic_flow` | logic | missed: missed: -3.17 ns, the routed control at ss_n40C_1v35 (12 ns cycle); it needs 2.57 ns from CLK to its outputs at ss_n40C_1v60 and 5.17 ns at 1v35 against the allowances of 1.0 ns and 2.0 ns that the transistor benches give it, and the kit's dfrtp_1 alone takes about 1.02 ns and 2.10 ns there with the 5% derate; three attempts in the design failures |
-| `logic_hold_slow` | at least 0 ns | 0.2466 ns | tt | `logic_flow` | logic | met |
-| `logic_setup_fast` | at least 0 ns | 0.1527 ns | tt | `logic_flow` | logic | met |
-| `logic_hold_fast` | at least 0 ns | 0.1016 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_slow` | at least 0 ns | 0.0058 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_slow` | at least 0 ns | 0.2767 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_fast` | at least 0 ns | 1.0529 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_fast` | at least 0 ns | 0.0881 ns | tt | `logic_flow` | logic | met |
 | `logic_route` | at most 0 | 0 | tt | `logic_flow` | logic | met |
-| `wordline_peak_fast` | at most 10 % | 0.77826 % | ff_hot, worst of 5 values from 0.42582 to 0.77826 | `pattern_fast` | schematic, extracted leaf cells | met |
-| `wordline_peak_lv` | at most 10 % | 0.77826 % | ff_hot, worst of 5 values from 0.42582 to 0.77826 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `wordline_peak_fast` | at most 10 % | 0.90513 % | ff_hot, worst of 5 values from 0.43171 to 0.90513 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `wordline_peak_lv` | at most 10 % | 0.82928 % | ff_hot, worst of 5 values from 0.43171 to 0.82928 | `pattern_lv` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `replica_skew_fast` | at most 50 ps | 17.542 ps | sf_cold vdd=1.62, worst of 5 values from 13.125 to 17.542 | `access_fast` | schematic, extracted leaf cells | met |
-| `replica_skew_lv` | at most 50 ps | 24.884 ps | sf_cold vdd=1.35, worst of 5 values from 15.906 to 24.884 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_mean` | at least 0 mV | 208.11 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 208.11 to 262.89 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_spread` | at most 0.25 | 0.10236 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.083634 to 0.10236 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_mean` | at least 0 mV | 183.1 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 183.1 to 246.25 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_spread` | at most 0.25 | 0.11497 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.076814 to 0.11497 | `sense` | schematic, extracted leaf cells | met |
-| `replica_lv_slower` | at least 1.5 | 2.8908 | sf_cold vdd=1.35, worst of 5 values from 2.8908 to 4.0015 | `access_lv` | schematic, extracted leaf cells | met |
-| `rblref_headroom` | at least 0 mV | 129.66 mV | ss_cold vdd=1.35 sample 39, worst of 200 values from 129.66 to 457.14 | `sense` | schematic, extracted leaf cells | met |
-| `sense_nominal_d0` | at least 0 mV | 599.63 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
+| `replica_skew_fast` | at most 50 ps | 19.441 ps | sf_cold vdd=1.62, worst of 5 values from 9.2666 to 19.441 | `access_fast` | schematic, extracted leaf cells | met |
+| `replica_skew_lv` | at most 50 ps | 28.564 ps | sf_cold vdd=1.35, worst of 5 values from 10.677 to 28.564 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_mean` | at least 0 mV | 230.89 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 230.89 to 287.39 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_spread` | at most 0.25 | 0.087924 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.069971 to 0.087924 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_mean` | at least 0 mV | 200.27 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 200.27 to 267.44 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_spread` | at most 0.25 | 0.10083 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.068153 to 0.10083 | `sense` | schematic, extracted leaf cells | met |
+| `replica_lv_slower` | at least 1.5 | 2.9019 | sf_cold vdd=1.35, worst of 5 values from 2.9019 to 4.015 | `access_lv` | schematic, extracted leaf cells | met |
+| `rblref_headroom` | at least 0 mV | 118.42 mV | ss_cold vdd=1.35 sample 10, worst of 200 values from 118.42 to 417.2 | `sense` | schematic, extracted leaf cells | met |
+| `sense_nominal_d0` | at least 0 mV | 651.33 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
 | `model_march_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_march_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_replica_lv_slower` | at least 1.5 | 4.8095 | tt | `march` | model | met |
-| `lv_bit_failure` | at most -4.5 | -68.754 | ff_hot vdd=1.35, worst of 2 values from -76.357 to -68.754 | `yield` | model | met |
-| `lv_array_failure` | at most -2 | -66.346 | ff_hot vdd=1.35, worst of 2 values from -73.949 to -66.346 | `yield` | model | met |
-| `logic_act_lag_slow` | at least 0 ns | 0.2098 ns | tt | `logic_flow` | logic | met |
-| `logic_act_lag_fast` | at least 0 ns | 0.0908 ns | tt | `logic_flow` | logic | met |
+| `lv_bit_failure` | at most -4.5 | -89.425 | ss_cold vdd=1.35, worst of 2 values from -118.83 to -89.425 | `yield` | model | met |
+| `lv_array_failure` | at most -2 | -87.016 | ss_cold vdd=1.35, worst of 2 values from -116.42 to -87.016 | `yield` | model | met |
+| `logic_act_lead_slow` | at most 0.667 | 0.6357 | tt | `logic_flow` | logic | met |
+| `logic_act_lead_fast` | at most 0.667 | 0.6338 | tt | `logic_flow` | logic | met |
+| `done_before_clock_fast` | at least 0 ns | 0.91558 ns | ss_cold, worst of 5 values from 0.91558 to 3.4611 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `done_before_clock_lv` | at least 0 ns | 0.98339 ns | ss_cold, worst of 5 values from 0.98339 to 3.5603 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_fast` | at most 10 % | 0.46215 % | ff_hot, worst of 2 values from 0.39051 to 0.46215 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_lv` | at most 10 % | 0.55709 % | ff_hot, worst of 2 values from 0.45325 to 0.55709 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_fast` | at most 50 ps | 19.872 ps | ss_cold, worst of 2 values from 12.748 to 19.872 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_lv` | at most 50 ps | 29.712 ps | ss_cold, worst of 2 values from 19.097 to 29.712 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lead_bits_fast` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_bits_lv` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_lv` | schematic, extracted leaf cells | met |
+| `logic_done_recovery_slow` | at most 0 ns | -0.4783 ns | tt | `logic_flow` | logic | met |
+| `logic_done_recovery_fast` | at most 0 ns | -0.1529 ns | tt | `logic_flow` | logic | met |
 | `reference_over_bit` (`signoff/core.toml`) | 0.4 to 0.6 | 0.52521 | ff_hot, worst of 3 values from 0.51733 to 0.52521 | `core_refratio` | extracted | met |
 
 Not met:
 
-- `array_leakage` (stretch) is missed: 2.9905 nA against at most 1 nA at tt temp=85 vdd=1.35.
-- `logic_setup_slow` is missed: -3.1743 ns against at least 0 ns at tt (open: missed: -3.17 ns, the routed control at ss_n40C_1v35 (12 ns cycle); it needs 2.57 ns from CLK to its outputs at ss_n40C_1v60 and 5.17 ns at 1v35 against the allowances of 1.0 ns and 2.0 ns that the transistor benches give it, and the kit's dfrtp_1 alone takes about 1.02 ns and 2.10 ns there with the 5% derate; three attempts in the design failures).
+- `array_leakage` (stretch) is missed: 3.0381 nA against at most 1 nA at tt temp=85 vdd=1.35.
 <!-- rows end -->
