@@ -594,3 +594,11 @@ Read energy on the lag line
 line and the wide inverter and four NOR2s on ``rden``, and the bench now integrates the supply
 charge over a 9.7 ns cycle. Their shares of the rise were not measured. No change was made, and
 the row keeps 0.37 pJ.
+
+Model bench without the done waveform
+-------------------------------------
+
+The first ``model`` run at tt after the readout learnt the fall of ``done`` stopped, because the
+model bench's own whole-macro decks did not save ``v(xdut.done)`` and the shared access readout
+now needs it. The model bench now writes its decks through ``benches/macro_run.py`` with
+``done`` among the saved nodes, as the lead benches do, and the next run read 0.73 % and 0.14 %.

@@ -2,8 +2,9 @@
 
 // ROUTED CONTROL AT THE SLOW LIBRARIES
 // CLK pin to the port, done pin to act falling; 5 % derate, rounded up to 10 ps.
-// From a flow/run.py run of 2026-12-23 before the commit that brought this file. The flow
-// constrained by these figures routes within every one of them (setup slack 0.006 ns).
+// From a flow/run.py run of 2026-12-23 before commit 3ead45e. The flow constrained by these
+// figures routes within every one of them (logic_flow in the clean-clone CI run of 3ead45e:
+// 1.854, 2.103, 1.376, 3.824, 4.368 and 2.934 ns, setup slack 0.006 ns).
 `define CLOCK_TO_ACT_FAST      1.86   // ss_n40C_1v60, act rising, latest
 `define CLOCK_TO_REQUEST_FAST  2.13   // ss_n40C_1v60, latest of rd wr lv ra wd
 `define DONE_TO_CLEAR_FAST     1.38   // ss_n40C_1v60, act falling

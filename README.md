@@ -472,7 +472,7 @@ control's delays, and the lead benches are new. The steps taken and their figure
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | core, decoder, column, timing, control wrapper and the top `tickselect` |
-| `rtl/` | the control `tickselect_ctrl` and its d_cosim wrapper |
+| `rtl/` | the control `tickselect_ctrl`, its d_cosim wrapper and the control timing file `control_timing.svh` |
 | `model/` | the real-number model, its pattern top and the typical parameters |
 | `flow/` | the OpenROAD flow script of the control, its configuration and constraints |
 | `benches/` | ngspice decks, the stimulus writer and the command benches |
