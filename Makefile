@@ -18,12 +18,17 @@ $(BUILD)/cells/%.spice: cells/%.sch
 		-o $(BUILD)/cells $< >$(BUILD)/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
 
-rtl: $(BUILD)/rtl/ctrl_cosim.vvp
+rtl: $(BUILD)/rtl/ctrl_cosim.vvp $(BUILD)/rtl/ctrl_cosim_ff.vvp
 
-# d_cosim loads the control from this file
+# d_cosim loads the control from these files, on the slow and the fast libraries' delays
 $(BUILD)/rtl/ctrl_cosim.vvp: rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv rtl/control_timing.svh
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -Wno-timescale -I rtl -s ctrl_cosim -o $@ rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv
+
+$(BUILD)/rtl/ctrl_cosim_ff.vvp: rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv rtl/control_timing.svh
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -Wno-timescale -I rtl -s ctrl_cosim -P ctrl_cosim.FAST_LIBRARY=1 -o $@ \
+		rtl/tickselect_ctrl.sv rtl/ctrl_cosim.sv
 
 # The benches compile the model themselves; this build only catches a broken model early
 model: $(BUILD)/model/patterns.vvp

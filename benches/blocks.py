@@ -26,12 +26,14 @@ class BlockError(RuntimeError):
 
 
 def settings():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VLV"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VLV",
+             "SIGNOFF_PROCESS"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BlockError("not set: " + " ".join(missing))
     return {
         "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "library": sense_slice.control_timing.library(os.environ["SIGNOFF_PROCESS"]),
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "supply": {"fast": float(os.environ["SIGNOFF_VDD"]), "lv": float(os.environ["SIGNOFF_VLV"])},
@@ -241,11 +243,11 @@ def capacitances(spice, folder, header, netlist, vdd):
     return result
 
 
-def path(spice, folder, header, netlist, vdd, low_voltage, v_trip):
+def path(spice, folder, header, netlist, vdd, low_voltage, v_trip, library):
     """One nominal read of the sense slice, which drives its word lines through the decoder and
     its amps through the timing block: the delays between the blocks' edges."""
     name = f"path_{'lv' if low_voltage else 'fast'}"
-    (folder / f"{name}.sp").write_text(sense_slice.deck(header, netlist, vdd, low_voltage))
+    (folder / f"{name}.sp").write_text(sense_slice.deck(header, netlist, vdd, low_voltage, library))
     spice.command(f"source {name}.sp")
     spice.command("save " + " ".join(PATH_WAVES))
     # The run stops once both outputs have moved, done has risen and act has cleared it, and
@@ -304,11 +306,12 @@ def measure(config, modes=MODES):
         line_currents = currents(spice, folder, header, netlist, vdd,
                                  (False, True) if low_voltage else (False,))
         own = line_currents[low_voltage]
-        control = sense_slice.control_delays(low_voltage)
+        control = sense_slice.control_delays(low_voltage, config["library"])
         values = {"vdd": vdd, "t_act": control["act"], "t_request": control["request"],
                   "t_clear": control["clear"], "v_trip": own["v_trip"]}
         values.update(capacitances(spice, folder, header, netlist, vdd))
-        values.update(path(spice, folder, header, netlist, vdd, low_voltage, own["v_trip"]))
+        values.update(path(spice, folder, header, netlist, vdd, low_voltage, own["v_trip"],
+                           config["library"]))
         number = MODES.index(mode)
         for key, value in values.items():
             params[(key, number, -1)] = value

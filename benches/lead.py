@@ -32,22 +32,23 @@ def settings():
 def lead_ns(timing, process, mode):
     """The lead of act over the requests that the bench forces.
 
-    The other benches give every corner the slow library's delays, so act already leads by
-    their difference there. At ff that is more than the fast library's lead with half again,
-    and the bench takes the larger of the two.
+    Every other bench already makes act lead by the difference of the harness's own delays at
+    the corner's library, and the bench takes the larger of that and the routed lead with half
+    again.
     """
     if process not in LEAD:
         raise LeadError("no routed lead of act for process %s" % process)
-    delays = control_timing.for_mode(timing, mode)
+    delays = control_timing.for_library(timing, mode, control_timing.library(process))
     return max(timing[LEAD[process] + mode.upper()], delays["request"] - delays["act"])
 
 
-def control(folder, lead):
-    """The control harness with act leading the requests by lead ns."""
+def control(folder, lead, library):
+    """The control harness on one library's delays, with act leading the requests by lead ns."""
     binary = Path(folder) / "ctrl_lead.vvp"
     sources = [ROOT / "rtl" / "tickselect_ctrl.sv", ROOT / "rtl" / "ctrl_cosim.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"),
                             "-s", "ctrl_cosim", "-P", "ctrl_cosim.LEAD=%.4f" % lead,
+                            "-P", "ctrl_cosim.FAST_LIBRARY=%d" % (library == "fast"),
                             "-o", str(binary)] + [str(source) for source in sources],
                            capture_output=True, text=True)
     if build.returncode or build.stderr.strip():
@@ -81,7 +82,8 @@ def main(argv):
     saved += ["v(xdut.%s%d)" % (kind, row) for kind in ("rwl", "wwl") for row in range(16)]
     deck = macro_run.deck(folder, "tickselect with act leading the requests, %s mode" % mode,
                           config["header"], config["netlist"], supply,
-                          ROOT / "build" / "stim" / (bench + ".sp"), control(folder, lead), saved,
+                          ROOT / "build" / "stim" / (bench + ".sp"),
+                          control(folder, lead, control_timing.library(config["process"])), saved,
                           bench + ".dat")
     macro_run.run(folder, deck, TIMEOUT_S)
     waves = readout.load(folder / (bench + ".dat"))

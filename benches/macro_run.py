@@ -6,15 +6,31 @@ ROOT = Path(__file__).resolve().parent.parent
 MACRO = ["spice/decoder.sp", "spice/core.sp", "spice/column.sp", "spice/timing.sp",
          "spice/tickselect.sp", "benches/pins.sp"]
 COSIM = "$ROOT/build/rtl/ctrl_cosim.vvp"
+CONTROLS = {"slow": ROOT / "build" / "rtl" / "ctrl_cosim.vvp",
+            "fast": ROOT / "build" / "rtl" / "ctrl_cosim_ff.vvp"}
+# a control that d_cosim cannot load gives warnings only, and a run with no control
+FAILED_CONTROL = ("unable to open", "mismatched xspice")
 
 
 class MacroError(RuntimeError):
     pass
 
 
-def deck(folder, title, header, netlist, supply, stimulus, control, saved, output, options="klu"):
+def control(library):
+    """The built control harness on the delays of one library ('slow' or 'fast')."""
+    if library not in CONTROLS:
+        raise MacroError("no control harness for the %s library" % library)
+    path = CONTROLS[library]
+    if not path.is_file():
+        raise MacroError("missing %s (make rtl)" % path)
+    return path
+
+
+def deck(folder, title, header, netlist, supply, stimulus, control, saved, output, options="klu",
+         settings=()):
     """A whole-macro deck for a command bench, at the given supply, with the control in d_cosim
-    loading `control` (a vvp file), written into folder; returns its path."""
+    loading `control` (a vvp file), written into folder; returns its path. `settings` are control
+    lines given before the run."""
     folder = Path(folder)
     lines = Path(header).read_text().splitlines()
     if not any(line.startswith(".param vdd=") for line in lines):
@@ -53,6 +69,7 @@ def deck(folder, title, header, netlist, supply, stimulus, control, saved, outpu
         ".save " + " ".join(saved),
         ".tran 100p {t_stop} 0 100p",
         ".control",
+        *settings,
         "run",
         "set wr_vecnames",
         "set wr_singlescale",
@@ -71,7 +88,8 @@ def run(folder, path, timeout):
                             text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (Path(folder) / (Path(path).stem + ".log")).write_text(log)
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")
+              or any(text in line.lower() for text in FAILED_CONTROL)]
     if result.returncode or errors:
         raise MacroError("ngspice on %s: %s" % (Path(path).name,
                                                  "; ".join(errors[:3]) or "code %d" % result.returncode))

@@ -24,7 +24,7 @@ def transistor_access(config, mode):
         deck = macro_run.deck(folder, f"tickselect read access for the model, {mode} mode",
                               config["header"], config["netlist"], config["supply"][mode],
                               ROOT / "build" / "stim" / f"model_{mode}.sp",
-                              ROOT / "build" / "rtl" / "ctrl_cosim.vvp", SAVED, f"access_{mode}.dat")
+                              macro_run.control(config["library"]), SAVED, f"access_{mode}.dat")
         macro_run.run(folder, deck, 1200)
     except macro_run.MacroError as error:
         raise blocks.BlockError(str(error)) from error

@@ -127,7 +127,11 @@ def wordline_peak_pct(waves, accesses, ramp):
 
 
 def access_time(waves, access):
-    """Clock at the pin rising through half the supply to the last Q bit crossing it."""
+    """Clock at the pin rising through half the supply to the last Q bit crossing it.
+
+    Q must hold the expected word just before the next clock edge, as bits_correct judges it,
+    or the read fails. A bit that already held its expected value need not move.
+    """
     time = waves["time"]
     start, stop = access["clk"] - 0.5e-9, access["clk"] + access["period"]
     window = (time >= start) & (time <= stop)
@@ -135,6 +139,15 @@ def access_time(waves, access):
     edges = [t for t, d in crossings(time[window], column(waves, "v(clk)")[window], half) if d > 0]
     if len(edges) != 1:
         raise ReadoutError("%d rising clock edges near %.3g s" % (len(edges), access["clk"]))
+
+    # A bit that never reads has no crossing to time, so the word is checked first.
+    if not isinstance(access.get("data"), int):
+        raise ReadoutError("the read at %.3g s has no expected word" % access["clk"])
+    wrong = word_at(waves, stop - SAMPLE_BEFORE) ^ access["data"]
+    if wrong:
+        bits = ", ".join("q%d" % bit for bit in range(16) if (wrong >> bit) & 1)
+        raise ReadoutError("%s wrong at the end of the read at %.3g s" % (bits, access["clk"]))
+
     last = None
     for bit in range(16):
         for t, _ in crossings(time[window], column(waves, "v(q%d)" % bit)[window], half):

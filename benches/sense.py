@@ -47,21 +47,22 @@ def cell_states(column, stored, vdd):
     return lines
 
 
-def control_delays(low_voltage):
-    """The routed control's delays and cycle in the slice's mode, in seconds."""
-    values = control_timing.for_mode(control_timing.read(), "lv" if low_voltage else "fast")
+def control_delays(low_voltage, library):
+    """The routed control's delays and cycle in the slice's mode, at one library, in seconds."""
+    values = control_timing.for_library(control_timing.read(), "lv" if low_voltage else "fast",
+                                        library)
     return {name: value * 1e-9 for name, value in values.items()}
 
 
 def read_limit(low_voltage):
-    return CLOCK_EDGE + READ_CYCLES * control_delays(low_voltage)["cycle"]
+    return CLOCK_EDGE + READ_CYCLES * control_delays(low_voltage, "slow")["cycle"]
 
 
-def deck(header, netlist, vdd, low_voltage):
+def deck(header, netlist, vdd, low_voltage, library):
     # Column 0 reads a 0 while its other rows store 1 and never help it.
     # Column 1 reads a 1 while its other rows store 0 and leak.
     stored = {0: [0] + [1] * (ROWS - 1), 1: [1] + [0] * (ROWS - 1)}
-    control = control_delays(low_voltage)
+    control = control_delays(low_voltage, library)
     lines = [
         "* tickselect sense slice",
         f".include {header}",
@@ -248,12 +249,13 @@ def offset_deck(header, netlist, vdd, sae_time, sae_volts):
 # MEASUREMENT
 
 def settings():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise sense.SimulationError("not set: " + " ".join(missing))
     return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+            control_timing.library(os.environ["SIGNOFF_PROCESS"]))
 
 
 def run(spice, stop, waves, output):
@@ -284,7 +286,7 @@ def read_run(spice, vdd, low_voltage, folder):
 
 
 def main():
-    folder, header, netlist, vdd = settings()
+    folder, header, netlist, vdd, library = settings()
     spice = Ngspice(folder)
     for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck",
                  "set wr_singlescale", "set wr_vecnames"):
@@ -292,7 +294,7 @@ def main():
 
     # READ OF 0 AND 1
     low_voltage = vdd < LOW_VOLTAGE_BELOW
-    (folder / "read.sp").write_text(deck(header, netlist, vdd, low_voltage))
+    (folder / "read.sp").write_text(deck(header, netlist, vdd, low_voltage, library))
     spice.command("source read.sp")
     read_run(spice, vdd, low_voltage, folder)
     waves = sense.read_waves(folder / "read.txt", READ_WAVES)

@@ -602,3 +602,57 @@ The first ``model`` run at tt after the readout learnt the fall of ``done`` stop
 model bench's own whole-macro decks did not save ``v(xdut.done)`` and the shared access readout
 now needs it. The model bench now writes its decks through ``benches/macro_run.py`` with
 ``done`` among the saved nodes, as the lead benches do, and the next run read 0.73 % and 0.14 %.
+
+Two-core CI: levers tried
+-------------------------
+
+The clean-clone CI of 36bed13 pinned to two cores took 124.2 minutes and 242.7 CPU minutes, of
+which the pattern runs took 125. We tried the levers below on single runs (``ngspice -b`` on
+the first 100 ns of ``pattern_fast`` at tt, one core each, and ``signoff sim`` of whole pattern
+runs on copies of the project). Each one either moved figures by far more than any run-to-run
+spread (the runs are deterministic, so that spread is nil) or saved nothing, and none was taken.
+
+- Largest step 200 ps with the d_cosim delay raised to match and absorbed in the harness. The
+  100 ns probe fell from 76 s to 58 s of transient time, and whole runs from about 600 s to
+  410 s (``pattern_fast`` at ss_cold) and 438 s (ff_hot). But ``pattern_fast`` at ff_hot then
+  read 270 of 512 bits, mostly reading 1s as 0s, and ``done_fall_ns`` at ss_cold moved from
+  8.79 to 8.97 ns. The same run with a 50 ps step read 512 bits at ff_hot (840 s), so the
+  100 ps step stands.
+- Newton tolerances. Relative tolerance 5e-3, voltage tolerance 1 mV or current tolerance 1 nA
+  changed the iterations of the 100 ns probe by at most 4 % (5,503 to 5,720 for 1,232 to 1,255
+  points), so the 4.6 iterations a point are not set by the tolerances. A fully idle copy of the
+  same deck (every pin held) takes 2.1 iterations a point, so the extra iterations come with the
+  switching.
+- Integration. Gear took 6,122 iterations against 5,720 and no less time. Without device bypass
+  the probe took 22 % longer.
+- Step 400 ps with the LTE tolerance tightened (trtol 1, 2 and 3 in place of 7). The tighter
+  LTE takes more points than it saves in idle time: 1,775, 1,276 and 1,092 points and 118, 90 and
+  83 s against 1,252 points and 76 to 93 s.
+- Sense slice step 100 ps in place of 50 ps. It saved about 11 % of a sample and moved the
+  nominal margins at ss_cold, 1.35 V, by 2.6 mV and 0.4 mV and the word-line lead by 1.8 ps.
+
+Where a sense sample spends its 14.5 s (ss_cold, 1.35 V, alone on a core): subcircuit and
+parameter expansion 4.6 s, parsing 1.2 s, the operating point 2.7 s (79 direct Newton
+iterations, with no gmin stepping), the read to the fall of ``sae`` about 5 s, and the offset
+search 0.7 s. The expansion is of the kit's device subcircuits and the operating point holds
+every latch by its initial condition, so neither is a lever without a smaller slice.
+
+Margined control timing
+-----------------------
+
+The harness figures were the last routed delays rounded up by at most 10 ps, so a change off the
+``act`` path moved it past them (review case R35). Three failures were met on the way to the
+margined figures.
+
+- Fixing ``act``'s flop before clock-tree synthesis stopped the flow (ODB-0370, a clock pin of a
+  dont_touch instance cannot be reconnected). The flop is released just before CTS and fixed
+  again after it.
+- With the whole harness figure as the flow's budget, repair let the routed delays grow into
+  the margin (requests by 23 ps in fast mode and 50 ps in low-voltage mode) and both lead shares
+  passed their bound (0.669 and 0.673). The flow now repairs against the figures less the
+  margin, and sign-off timing is taken against the figures themselves.
+- Figures set at the bare margin over one run did not settle, because a new budget moves
+  placement and the routed delays by up to 40 ps (``act`` from 1.854 to 1.896 ns over the runs).
+  The figures take the worst routed delay over those runs with the margin on top. A fixed flop
+  and buffer do not stop a load change on their net (8 to 9 fF in the R35 case), which the
+  margin covers.

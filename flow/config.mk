@@ -17,14 +17,21 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CONTROL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CONTROL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
-# The output budgets are the routed delays themselves, rounded up to 10 ps. Repair aims 0.3 ns
-# past them, because with no margin the routed delays moved by up to 20 ps from one budget to
-# the next.
+# Repair aims 0.3 ns past the output budgets, which it cannot reach, so that the routed delays
+# stay near the floor of the flow whatever the budgets are.
 export SETUP_SLACK_MARGIN = 0.3
 
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
+
+# ACT OUTPUT CELLS
+# Once the ports are buffered, act's flop and port buffer are fixed and kept from repair, so that
+# a change elsewhere cannot resize or rebuffer the act path. CTS must reconnect the flop's clock
+# pin, so the flop is released for CTS and its own repair, and fixed again afterwards.
+export POST_GLOBAL_PLACE_TCL = $(CONTROL_ROOT)/flow/act_cells.tcl
+export PRE_CTS_TCL = $(CONTROL_ROOT)/flow/act_clock.tcl
+export POST_CTS_TCL = $(CONTROL_ROOT)/flow/act_cells.tcl
 
 # CLOCK TREE
 # Small buffers give the 24 flops less insertion delay than the default clkbuf_16. Dummy loads

@@ -32,6 +32,28 @@ set clock_to_act [control_figure CLOCK_TO_ACT_$suffix]
 set clock_to_request [control_figure CLOCK_TO_REQUEST_$suffix]
 set done_fall [control_figure DONE_FALL_$suffix]
 
+# BUDGETS
+# The flow places and repairs against the harness figures less their margin, because with the
+# whole harness figure as budget the routed delays grew into the margin (by up to 50 ps) and the
+# lead of act past its bound. Sign-off timing sets CONTROL_BUDGET to harness and times against
+# the harness figures themselves, so its setup slack is the margin left.
+set control_budget flow
+if {[info exists ::env(CONTROL_BUDGET)]} {
+  set control_budget $::env(CONTROL_BUDGET)
+}
+if {$control_budget ni {flow harness}} {
+  error "CONTROL_BUDGET is '$control_budget', not flow or harness"
+}
+proc less_margin {figure} {
+  set margin [control_figure HARNESS_MARGIN]
+  set share [control_figure HARNESS_MARGIN_SHARE]
+  return [expr {min($figure - $margin, $figure / (1.0 + $share))}]
+}
+if {$control_budget eq "flow"} {
+  set clock_to_act [less_margin $clock_to_act]
+  set clock_to_request [less_margin $clock_to_request]
+}
+
 # CLOCK
 create_clock -name clk -period $period [get_ports CLK]
 set_timing_derate -early 0.95
@@ -57,8 +79,7 @@ set_input_delay -clock clk -min $done_floor($control_mode) [get_ports done]
 
 # OUTPUTS
 # Loads are the macro's gates on each net plus about 100 um of wire. wr drives the sixteen
-# write drivers and the write row gates. The budgets are the delays that the transistor
-# benches give the control.
+# write drivers and the write row gates.
 set requests [get_ports {rd wr lv ra[*] wd[*]}]
 set_load 0.03 [all_outputs]
 set_load 0.15 [get_ports wr]

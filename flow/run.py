@@ -114,11 +114,38 @@ def lead_shares(corners, timing):
     return shares
 
 
+# HEADROOM UNDER THE HARNESS
+# Harness figure of each routed path less its routed delay, worst of the slow libraries.
+HARNESS_PATHS = (("act", "act_latest"), ("request", "requests_latest"), ("clear", "act_clear"))
+
+
+def harness_headroom(corners, timing):
+    headroom = {}
+    modes = set()
+    for mode, role, figures in corners.values():
+        if role != "slow":
+            continue
+        try:
+            harness = control_timing.for_library(timing, mode, "slow")
+        except control_timing.TimingError as error:
+            raise FlowError("harness figures: %s" % error)
+        for path, name in HARNESS_PATHS:
+            if name not in figures:
+                raise FlowError("no %s for the %s mode" % (name, mode))
+            value = harness[path] - figures[name]
+            headroom[path] = min(headroom.get(path, value), value)
+        modes.add(mode)
+    if sorted(modes) != ["fast", "lv"]:
+        raise FlowError("harness headroom for %s only" % (", ".join(sorted(modes)) or "no mode"))
+    return headroom
+
+
 # ONE CORNER IN OPENSTA
 def time_corner(openroad, env, results, work, tag, library, mode):
     reports = work / "sta" / tag
     reports.mkdir(parents=True)
     corner_env = dict(env, CONTROL_LIB=str(library), CONTROL_MODE=mode,
+                      CONTROL_BUDGET="harness",
                       CONTROL_ODB=str(need_file(results / "6_final.odb")),
                       CONTROL_SPEF=str(need_file(results / "6_final.spef")),
                       CONTROL_SDC=str(need_file(FLOW / "control.sdc")),
@@ -178,6 +205,7 @@ def main():
         corners[tag] = (mode, role, figures)
     violations = route_violations(work_home)
     shares = lead_shares(corners, timing)
+    headroom = harness_headroom(corners, timing)
 
     # FIGURES
     lines = []
@@ -191,6 +219,8 @@ def main():
     for role in ("slow", "fast"):
         latest = max(figures["done_recovery"] for _, kind, figures in corners.values() if kind == role)
         lines.append("done_recovery_%s_ns = %.4f" % (role, latest))
+    for path, _ in HARNESS_PATHS:
+        lines.append("%s_within_harness_slow_ns = %.4f" % (path, headroom[path]))
     printed = (("setup_slack", "setup_slack"), ("hold_slack", "hold_slack"),
                ("clock_to_act", "act_latest"), ("clock_to_act_earliest", "act_earliest"),
                ("clock_to_request", "requests_latest"), ("done_to_clear", "act_clear"),

@@ -5,6 +5,32 @@ read_sdc $::env(CONTROL_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(CONTROL_SPEF)
 
+# ACT OUTPUT CELLS
+# The routed act path must still run through the flop and buffer that the place hook kept
+# from repair.
+set act_net [[[ord::get_db_block] findBTerm act] getNet]
+set act_cells {}
+foreach stage {buffer flop} {
+  set drivers {}
+  foreach iterm [$act_net getITerms] {
+    if {[$iterm isOutputSignal]} {
+      lappend drivers [$iterm getInst]
+    }
+  }
+  if {[llength $drivers] != 1 || ![$act_net isDoNotTouch]} {
+    error "act's $stage is not kept from repair"
+  }
+  set cell [lindex $drivers 0]
+  if {![$cell isDoNotTouch]} {
+    error "act's $stage [$cell getName] is not kept from repair"
+  }
+  lappend act_cells "[$cell getName] [[$cell getMaster] getName]"
+  if {$stage eq "buffer"} {
+    set act_net [[$cell findITerm A] getNet]
+  }
+}
+puts "act cells: [join $act_cells {, }]"
+
 set reports $::env(CONTROL_REPORTS)
 report_parasitic_annotation > $reports/annotation.rpt
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded \

@@ -5,7 +5,8 @@
 // d_cosim gives the first node of an instance to the leftmost bit of a vector, so both vectors
 // are declared ascending and bit 0 is the first node.
 module ctrl_cosim #(
-    parameter real LEAD = 0.0  // forced lead of act over the requests, ns; 0 keeps the routed figures
+    parameter real LEAD = 0.0,       // forced lead of act over the requests, ns; 0 keeps the routed figures
+    parameter bit  FAST_LIBRARY = 0  // 1 takes the fast libraries' delays, for the ff corner
 ) (
     input  wire [0:25] pins,   // CLK RST_N CE WE MODE A0..A3 D0..D15 DONE
     output reg  [0:23] drive   // ACT RD WR LV RA0..RA3 WD0..WD15
@@ -50,17 +51,24 @@ module ctrl_cosim #(
   );
 
   // PATH DELAYS
+  localparam realtime ACT_FAST     = FAST_LIBRARY ? `FF_CLOCK_TO_ACT_FAST     : `CLOCK_TO_ACT_FAST;
+  localparam realtime ACT_LV       = FAST_LIBRARY ? `FF_CLOCK_TO_ACT_LV       : `CLOCK_TO_ACT_LV;
+  localparam realtime CLEAR_FAST   = FAST_LIBRARY ? `FF_DONE_TO_CLEAR_FAST    : `DONE_TO_CLEAR_FAST;
+  localparam realtime CLEAR_LV     = FAST_LIBRARY ? `FF_DONE_TO_CLEAR_LV      : `DONE_TO_CLEAR_LV;
+  localparam realtime REQUEST_FAST = FAST_LIBRARY ? `FF_CLOCK_TO_REQUEST_FAST : `CLOCK_TO_REQUEST_FAST;
+  localparam realtime REQUEST_LV   = FAST_LIBRARY ? `FF_CLOCK_TO_REQUEST_LV   : `CLOCK_TO_REQUEST_LV;
+
   function automatic realtime act_rise(input logic low_voltage);
-    return (low_voltage ? `CLOCK_TO_ACT_LV : `CLOCK_TO_ACT_FAST) - COSIM;
+    return (low_voltage ? ACT_LV : ACT_FAST) - COSIM;
   endfunction
 
   function automatic realtime act_clear(input logic low_voltage);
-    return (low_voltage ? `DONE_TO_CLEAR_LV : `DONE_TO_CLEAR_FAST) - COSIM;
+    return (low_voltage ? CLEAR_LV : CLEAR_FAST) - COSIM;
   endfunction
 
   function automatic realtime request(input logic low_voltage);
     if (LEAD > 0) return act_rise(low_voltage) + LEAD;
-    return (low_voltage ? `CLOCK_TO_REQUEST_LV : `CLOCK_TO_REQUEST_FAST) - COSIM;
+    return (low_voltage ? REQUEST_LV : REQUEST_FAST) - COSIM;
   endfunction
 
   // ACT

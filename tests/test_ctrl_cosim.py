@@ -22,6 +22,8 @@ LV = control_timing.for_mode(TIMING, "lv")
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+SIM_ARGS = re.compile(r"sim_args\s*=\s*\[([^\]]*)\]", re.IGNORECASE)
+COSIM_MODEL = re.compile(r"^\.model\s+\S+\s+d_cosim\b", re.IGNORECASE | re.MULTILINE)
 
 
 def read_figures(text, names):
@@ -45,32 +47,57 @@ def read_figures(text, names):
     return figures
 
 
-def expand(deck):
+def expand(deck, root=ROOT):
     # Project includes are inlined and $ROOT filled in, as in a signoff run deck.
     lines = []
     for line in deck.read_text().splitlines():
         match = INCLUDE.match(line)
         if match and not match.group(1).startswith(("/", "$")):
-            lines.append(expand(ROOT / match.group(1)))
+            lines.append(expand(root / match.group(1), root))
         else:
             lines.append(line)
     text = "\n".join(lines)
-    return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", PDK_ROOT)
+    return text.replace("$ROOT", str(root)).replace("$PDK_ROOT", PDK_ROOT)
 
 
-# HARNESS RUN
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    for tool in ("ngspice", "iverilog", "vvp", "make"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-    build = subprocess.run(["make", "-C", str(ROOT), "rtl"], capture_output=True, text=True)
-    if build.returncode != 0:
-        pytest.fail(f"make rtl failed:\n{build.stdout}{build.stderr}")
+def link_controls(text, folder):
+    """Point every d_cosim model of a deck at a lowercase link in the run folder.
 
-    folder = tmp_path_factory.mktemp("ctrl_harness")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / "run.sp").write_text(expand(CASES / "ctrl_harness.sp") + "\n")
+    ngspice lowercases strings in model cards, sim_args included, so a path with a capital
+    letter is not found and the control is left without ports.
+    """
+    links = {}
+
+    def relink(match):
+        paths = [arg.strip().strip('"') for arg in match.group(1).split(",")]
+        if len(paths) != 1 or not Path(paths[0]).is_absolute():
+            pytest.fail(f"cannot link the control of {match.group(0)}")
+        target = Path(paths[0])
+        if not target.is_file():
+            pytest.fail(f"no control at {target}")
+        name = target.name.lower()
+        if links.setdefault(name, target) != target:
+            pytest.fail(f"two controls named {name}")
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target)
+        return f'sim_args=["./{name}"]'
+
+    models = len(COSIM_MODEL.findall(text))
+    text, count = SIM_ARGS.subn(relink, text)
+    if count != models:
+        pytest.fail(f"{models} d_cosim models but {count} sim_args")
+    return text
+
+
+def run_harness(folder, root=ROOT, control_file="ctrl_cosim.vvp"):
+    """Run the control harness in folder, reaching the project through root; return the log."""
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    text = expand(CASES / "ctrl_harness.sp", root)
+    text = text.replace("/build/rtl/ctrl_cosim.vvp", "/build/rtl/" + control_file)
+    deck = link_controls(text, folder)
+    (folder / "run.sp").write_text(deck + "\n")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
@@ -83,10 +110,28 @@ def figures(tmp_path_factory):
 
     if run.returncode != 0:
         pytest.fail(f"ngspice exited with {run.returncode}, see {folder / 'run.log'}")
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    # A control that is not found is only a warning, and leaves the outputs at their reset.
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")
+              or "Unable to open" in line or "mismatched XSPICE" in line]
     if errors:
         pytest.fail("ngspice reported:\n" + "\n".join(errors))
+    return log
 
+
+# HARNESS RUN
+@pytest.fixture(scope="module")
+def control():
+    for tool in ("ngspice", "iverilog", "vvp", "make"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    build = subprocess.run(["make", "-C", str(ROOT), "rtl"], capture_output=True, text=True)
+    if build.returncode != 0:
+        pytest.fail(f"make rtl failed:\n{build.stdout}{build.stderr}")
+
+
+@pytest.fixture(scope="module")
+def figures(control, tmp_path_factory):
+    log = run_harness(tmp_path_factory.mktemp("ctrl_harness"))
     names = [
         "flags_reset", "address_reset", "data_reset",
         "flags_read", "address_read", "data_read",
@@ -103,6 +148,21 @@ def figures(tmp_path_factory):
         if name.startswith(("act_", "rd_", "ra0_", "lv_", "wd14_")) and name != "act_idle_max":
             values[name] *= 1e9
     return values
+
+
+# The project is reached through a link whose name has capitals, as in a clone under such a
+# folder, and the run folder's name has capitals too.
+@pytest.mark.parametrize("clone", ["Tickselect", "Clone With Capitals"])
+def test_harness_runs_under_capitals(control, tmp_path, clone):
+    folder = tmp_path / "CapitalRun"
+    folder.mkdir()
+    root = tmp_path / clone
+    root.symlink_to(ROOT)
+    log = run_harness(folder, root)
+    values = read_figures(log, ["flags_read", "address_read", "act_rise_read"])
+    assert values["flags_read"] == 1 + 2
+    assert values["address_read"] == 5
+    assert 0 < values["act_rise_read"] < 5e-9
 
 
 def buffer_delay(figures):
@@ -185,3 +245,38 @@ def test_reader_rejects_garbled_log(name):
     text = (CASES / "ctrl_figures_garbled.log").read_text()
     with pytest.raises(ValueError):
         read_figures(text, [name])
+
+
+# HARNESS ON THE FAST LIBRARIES
+# The buffers are the same in both runs, so the two harnesses differ by the library figures.
+@pytest.fixture(scope="module")
+def fast_figures(control, tmp_path_factory):
+    log = run_harness(tmp_path_factory.mktemp("ctrl_harness_ff"), control_file="ctrl_cosim_ff.vvp")
+    names = ["act_rise_read", "rd_rise_read", "act_clear_read", "act_rise_write", "act_clear_write",
+             "flags_read", "address_read"]
+    values = read_figures(log, names)
+    for name in names:
+        if not name.startswith(("flags", "address")):
+            values[name] *= 1e9
+    return values
+
+
+FAST_FF = control_timing.for_library(TIMING, "fast", "fast")
+LV_FF = control_timing.for_library(TIMING, "lv", "fast")
+
+
+# the fast harness has cleared act again by the time the bench looks (8 ns), so rd alone is set
+def test_fast_harness_registers_request(fast_figures):
+    assert fast_figures["flags_read"] == 2
+    assert fast_figures["address_read"] == 5
+
+
+@pytest.mark.parametrize("name, slow, fast", [
+    ("act_rise_read", FAST["act"], FAST_FF["act"]),
+    ("rd_rise_read", FAST["request"], FAST_FF["request"]),
+    ("act_clear_read", FAST["clear"], FAST_FF["clear"]),
+    ("act_rise_write", LV["act"], LV_FF["act"]),
+    ("act_clear_write", LV["clear"], LV_FF["clear"]),
+])
+def test_fast_harness_takes_the_fast_figures(figures, fast_figures, name, slow, fast):
+    assert figures[name] - fast_figures[name] == pytest.approx(slow - fast, abs=0.03)

@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -8,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import readout  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
 PERIOD = 10e-9
 
@@ -87,6 +89,40 @@ def test_access_time_is_the_last_bit():
     delays.reverse()
     waves, accesses = macro_waves([("r", 1, 0xFFFF), ("r", 2, 0x0000)], delays)
     assert readout.access_time(waves, accesses[1]) == pytest.approx(3.5e-9, abs=5e-12)
+
+
+# a bit stuck at the value it held before the read, and one that settles after the sampling instant
+@pytest.mark.parametrize("fault", ["stuck", "late"])
+def test_access_time_fails_unless_every_bit_reads(fault):
+    delays = [2e-9 + 0.1e-9 * b for b in range(16)]
+    if fault == "late":
+        delays[7] = 9.9e-9
+    waves, accesses = macro_waves([("r", 1, 0xFFFF), ("r", 2, 0x0000)], delays)
+    if fault == "stuck":
+        waves["v(q7)"][:] = VDD
+    with pytest.raises(readout.ReadoutError, match="q7"):
+        readout.access_time(waves, accesses[1])
+
+
+def test_access_time_lets_a_held_bit_stay():
+    delays = [2e-9 + 0.1e-9 * b for b in range(16)]
+    waves, accesses = macro_waves([("r", 1, 0x00FF), ("r", 2, 0x0F0F)], delays)
+    # bits 0-3 and 12-15 keep their value, so the last to move is bit 11
+    assert readout.access_time(waves, accesses[1]) == pytest.approx(3.1e-9, abs=5e-12)
+    waves["v(q13)"][:] = VDD
+    with pytest.raises(readout.ReadoutError, match="q13"):
+        readout.access_time(waves, accesses[1])
+
+
+def test_access_time_needs_the_expected_word():
+    waves, accesses = macro_waves([("r", 1, 0xFFFF), ("r", 2, 0x0000)], [2e-9] * 16)
+    del accesses[1]["data"]
+    with pytest.raises(readout.ReadoutError):
+        readout.access_time(waves, accesses[1])
+    waves, accesses = macro_waves([("r", 1, 0xFFFF), ("r", 2, 0x0000)], [2e-9] * 16)
+    del waves["v(q12)"]
+    with pytest.raises(readout.ReadoutError):
+        readout.access_time(waves, accesses[1])
 
 
 @pytest.mark.parametrize("slow", [2, 3])
@@ -217,3 +253,48 @@ def test_done_that_never_falls_reads_the_run_end():
     del waves["v(xdut.done)"]
     with pytest.raises(readout.ReadoutError):
         readout.done_figures(waves, accesses)
+
+
+# ACCESS BENCH CASES
+# Two reads from a held 00FF (hex): 0F0F, in which half the bits hold, then F0F0. The slowest
+# bit crosses 2.6 ns and 3.7 ns after the rising clock edge, which falls 5 ns after it rises.
+def run_access_case(tmp_path, monkeypatch, waveform):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
+    os.makedirs("build/stim")
+    shutil.copy(os.path.join(CASES, "access_read.json"), "build/stim/access_case.json")
+    if waveform is not None:
+        shutil.copy(os.path.join(CASES, waveform), "access_case.dat")
+    return readout.main(["readout.py", "access", "access_case"])
+
+
+def test_access_case_known_answer(tmp_path, monkeypatch, capsys):
+    waves = readout.load(os.path.join(CASES, "access_read.dat"))
+    with open(os.path.join(CASES, "access_read.json")) as f:
+        meta = json.load(f)
+    assert readout.access_time(waves, meta["accesses"][0]) == pytest.approx(2.6e-9, abs=5e-12)
+    assert readout.access_time(waves, meta["accesses"][1]) == pytest.approx(3.7e-9, abs=5e-12)
+    assert run_access_case(tmp_path, monkeypatch, "access_read.dat") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["tac_ns"]) == pytest.approx(3.7, abs=0.005)
+    assert float(printed["bits_correct"]) == 32
+
+
+def test_access_case_with_a_stuck_bit_fails(tmp_path, monkeypatch, capsys):
+    # Q7 stays at its held 1 in the first read, and the last bit still crosses at 3.7 ns
+    waves = readout.load(os.path.join(CASES, "access_read_stuck.dat"))
+    with open(os.path.join(CASES, "access_read.json")) as f:
+        meta = json.load(f)
+    assert readout.bits_correct(waves, meta["accesses"]) == 31
+    with pytest.raises(readout.ReadoutError, match="q7"):
+        readout.access_figures(waves, meta)
+    assert run_access_case(tmp_path, monkeypatch, "access_read_stuck.dat") == 1
+    captured = capsys.readouterr()
+    assert "tac_ns" not in captured.out
+    assert "q7" in captured.err
+
+
+@pytest.mark.parametrize("waveform", ["access_garbled.dat", None])
+def test_access_case_garbled_or_missing_fails(tmp_path, monkeypatch, capsys, waveform):
+    assert run_access_case(tmp_path, monkeypatch, waveform) == 1
+    assert "tac_ns" not in capsys.readouterr().out

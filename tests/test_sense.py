@@ -164,7 +164,7 @@ def test_latched_bit_rejects_a_middle_level():
 @pytest.mark.parametrize("low_voltage", [False, True])
 def test_slice_has_sixteen_amp_inputs_on_rblref(low_voltage):
     import sense as bench
-    text = bench.deck("header.spice", "cells.spice", VDD, low_voltage)
+    text = bench.deck("header.spice", "cells.spice", VDD, low_voltage, "slow")
     live = re.findall(r"^xd\d RBL\d RBLREF .* column$", text, re.M)
     others = re.findall(r"^xamp\d+ VDDA RBLREF .* senseamp$", text, re.M)
     assert len(live) + len(others) == 16
@@ -177,10 +177,33 @@ def test_slice_has_sixteen_amp_inputs_on_rblref(low_voltage):
 @pytest.mark.parametrize("low_voltage", [False, True])
 def test_slice_word_lines_come_from_the_decoder(low_voltage):
     import sense as bench
-    text = bench.deck("header.spice", "cells.spice", VDD, low_voltage)
+    text = bench.deck("header.spice", "cells.spice", VDD, low_voltage, "slow")
     assert re.search(r"^xdec .*\n\+ RWL0 .*\n\+ .*\n\+ RRWL REPEN VDD 0 decoder$", text, re.M)
     assert len(re.findall(r"^xo\d+ 0 RWL0 .* bitcell8t$", text, re.M)) == 14
     mode = "VDD" if low_voltage else "0"
     assert re.search(rf"^xlvbuf {mode} 0 0 VDD VDD LV ", text, re.M)
     replica = re.findall(r"^xrep(\d+) (\S+) (\S+) RBLREP VDDA 0 replcell$", text, re.M)
     assert [(w, d) for _, w, d in replica] == [("RRWL", "VDDA")] * 2 + [("RRWL", "REPEN")] * 8 + [("0", "VDDA")] * 6
+
+
+# the stand-in takes the delays of the corner's library
+@pytest.mark.parametrize("library", ["slow", "fast"])
+@pytest.mark.parametrize("low_voltage", [False, True])
+def test_slice_control_takes_the_library_delays(low_voltage, library):
+    import control_timing
+    import sense as bench
+    delays = control_timing.for_library(control_timing.read(), "lv" if low_voltage else "fast",
+                                        library)
+    text = bench.deck("header.spice", "cells.spice", VDD, low_voltage, library)
+    act = re.search(r"^\.model actreg d_dff\(.*reset_delay=(\d+)p rise_delay=(\d+)p", text, re.M)
+    request = re.search(r"^\.model rdreg d_dff\(.* rise_delay=(\d+)p", text, re.M)
+    assert int(act.group(1)) + 1 == pytest.approx(delays["clear"] * 1000, abs=0.5)
+    assert int(act.group(2)) + 1 == pytest.approx(delays["act"] * 1000, abs=0.5)
+    assert int(request.group(1)) + 1 == pytest.approx(delays["request"] * 1000, abs=0.5)
+
+
+def test_slice_needs_a_known_library():
+    import control_timing
+    import sense as bench
+    with pytest.raises(control_timing.TimingError):
+        bench.deck("header.spice", "cells.spice", VDD, False, "typical")
