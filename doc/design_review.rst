@@ -55,7 +55,8 @@ their own below.
      - serious
      - RBL and RBLREF precharge stay off while ``act`` or ``sae`` is high; ``done`` comes after
        the ``sae`` buffer; the benches clear ``act`` 0.15 ns after ``done``.
-     - ``pattern_fast``, ``pattern_lv`` and ``access_fast`` at ff_hot
+     - ``pattern_fast``, ``pattern_lv`` and ``access_fast`` at ff_hot, which since commit 855270e
+       clear ``act`` on the fast libraries' own delay (0.44 ns fast, 0.65 ns low-voltage)
    * - R5
      - A write-bitline precharge on ``act`` restored both write bitlines while the word line was
        still falling, and a weak cell could flip back.
@@ -396,3 +397,62 @@ read a replica skew of -42 and -48 ps at ss_cold, 1.35 V (the read word line ahe
 12 to 30 ps in the project's runs with extracted leaf cells, and its harness drives the 150 fF
 ``WR`` net through a buf_2 that the routed figure already includes, which errs on the safe
 side.
+
+Cases R35 to R40 come from a review of the landing of 36bed13, each checked against its run
+folder, netlist or flow log. The fixes landed in commit 855270e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - The harness figures were the last routed delays rounded up by at most 10 ps. Moving only
+       ``DONE_FALL_FAST`` from 8.80 to 8.90 ns gave CLK to ``act`` of 1.8754 ns against 1.86 ns
+       (ss_n40C_1v60) and 3.8693 against 3.83 ns (ss_n40C_1v35), and the clear of ``act`` grew
+       past its figure with no row to see it.
+     - serious
+     - Every slow-library figure now stands at least 50 ps or 3 % above the routed delay,
+       whichever is larger, over the worst of the flow runs made on the way. The flow repairs
+       against the figures less the margin, and ``act``'s flop and port buffer are fixed once
+       placed. The cycles were set again at 1.1 times the new loop (9.91 and 19.03 ns).
+     - rows ``logic_act_within_harness_slow``, ``logic_request_within_harness_slow`` and
+       ``logic_clear_within_harness_slow`` (harness figure less routed delay, at least 0),
+       ``logic_setup_slow``, and the check in ``flow/sta.tcl`` that the routed ``act`` path
+       runs through the fixed cells
+   * - R36
+     - The harness applied the slow libraries' delays at ff_hot too, so the race of R4 and the
+       narrowest write pulse were never simulated with a fast control.
+     - medium
+     - The harness takes the delays of the library that matches the corner's process: the fast
+       libraries (ff_n40C_1v95 and ff_n40C_1v56, rounded down) at ff, the slow ones elsewhere.
+       The whole-macro benches write their own decks so that they can pick it, and the sense
+       slice and the model's block runs take the same figures.
+     - ``pattern_*``, ``access_*`` and ``lead_*`` at ff_hot (each prints ``fast_library``)
+   * - R37
+     - ``access_time`` timed the last Q bit that moved, so a bit that never read dropped out.
+     - medium
+     - The access figure fails unless every Q bit ends each timed read at its expected value.
+     - ``tests/test_readout.py`` (one stuck bit, known answer, garbled input)
+   * - R38
+     - A clone under a folder with capitals failed 14 tests, because ngspice lowercases the
+       d_cosim ``sim_args`` path.
+     - serious for users
+     - Every deck the project writes names the control by a lowercase link in its run folder.
+       A control that does not load fails the run.
+     - ``test_harness_runs_under_capitals``; the clean-clone CI of 855270e ran from a folder named
+       ``CI-Check``
+   * - R39
+     - CI pinned to two cores took 124.2 minutes (242.7 CPU minutes), past CI's 120.
+     - fatal for landing
+     - Not fixed. The levers tried are in the design failures, and none kept the figures.
+     - ``ci_cpu_budget`` in ``signoff/pending``
+   * - R40
+     - The crossings were not run again after the decoder and control changed.
+     - low
+     - Not run yet.
+     - ``crossings_rerun`` in ``signoff/pending``

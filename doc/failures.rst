@@ -656,3 +656,14 @@ margined figures.
   The figures take the worst routed delay over those runs with the margin on top. A fixed flop
   and buffer do not stop a load change on their net (8 to 9 fF in the R35 case), which the
   margin covers.
+
+Low-voltage cycle against the loop at its own cycle
+---------------------------------------------------
+
+The cycles were set from ``signoff sim`` runs at ss_cold on the margined figures but at the old
+cycles (9.7 ns and 19.0 ns), which gave loops of 9.006 ns and 17.297 ns, so 9.91 ns and 19.03 ns.
+The loop depends a little on the cycle, because the inputs change half a cycle ahead of CLK. In
+the clean-clone CI run of 855270e, at the new cycles, the loops read 8.955 ns and 17.311 ns, so
+the low-voltage cycle is 1.099 times its loop, 0.07 % short of 1.1. ``done`` still falls
+0.996 ns before the next edge there (``done_before_clock_lv``). The next change to the timing
+file should raise ``CYCLE_LV`` to 19.05 ns and take the loop from a run at that cycle.

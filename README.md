@@ -180,13 +180,21 @@ from the march bench at tt, for the logic bench, which has no corner.
 
 `rtl/tickselect_ctrl.sv` registers the request at CLK when CE is high and raises `act`, which
 `done` clears asynchronously. Its outputs are listed below. In every transistor bench it runs in
-d_cosim through `rtl/ctrl_cosim.sv`, which delays each path by the routed control's own figure
-at the kit's slow library of the mode: CLK to `act`, CLK to the request outputs, and `done` to
-`act` falling. The figures, the bench cycles and the latest fall of `done` are kept once, in
-`rtl/control_timing.svh`, which the harness, the sense slice, the model, the logic bench, the
-stimulus writer and the flow all read. Kit buffers on the harness's pins add about 0.1 ns on top,
-and its buf_2 into the 150 fF `wr` net counts that load a second time, which errs on the slow
-side.
+d_cosim through `rtl/ctrl_cosim.sv`, which delays each path by the routed control's own figure:
+CLK to `act`, CLK to the request outputs, and `done` to `act` falling. The harness takes the
+figures of the Liberty library that matches the corner's process. At ff it takes the fast
+libraries (ff_n40C_1v95 in fast mode, ff_n40C_1v56 in low-voltage mode), rounded down to 10 ps,
+because there the hazard is a race. Everywhere else it takes the slow libraries (ss_n40C_1v60
+and ss_n40C_1v35). The kit's typical library has no view at the low-voltage supply, so tt keeps
+the slow figures. Every slow figure stands at least 50 ps or 3 % above its routed delay,
+whichever is larger. The figures, the bench cycles and the latest fall of `done` are kept once,
+in `rtl/control_timing.svh`, which the harness, the sense slice, the model, the logic bench, the
+stimulus writer and the flow all read. `make rtl` builds the harness twice
+(`build/rtl/ctrl_cosim.vvp` and `ctrl_cosim_ff.vvp`). The whole-macro benches write their own
+decks through `benches/macro_bench.py` and `benches/macro_run.py`, which pick the harness and link
+it into the run folder under a lowercase name, since ngspice lowercases d_cosim's `sim_args`.
+Kit buffers on the harness's pins add about 0.1 ns on top, and its buf_2 into the 150 fF `wr` net
+counts that load a second time, which errs on the slow side.
 
 | Signal | Width | Function |
 |---|---|---|
@@ -208,35 +216,44 @@ power-up is unknown by design and is not counted.
 
 `flow/run.py` takes the control through the kit's stock OpenROAD flow on sky130hd and times the
 routed result with OpenSTA, with a 5 % derate, at four libraries: ss_n40C_1v60 and ff_n40C_1v95
-for fast mode, ss_n40C_1v35 and ff_n40C_1v56 for low-voltage mode. The constraints take the
-mode's cycle, give `act` and the request outputs the budgets that the benches give them, and
-check the recovery of `act`'s flop with `done` falling as late as the pattern benches show it.
-For each library the script prints CLK to `act`, CLK to the latest request output, `done` to
-`act` falling, the lead of `act` (latest request less earliest `act`), and how long before CLK
-`done` must fall for the flop to recover. The control carries no buffer chain to hold `act`
-back. The lead is covered in the decoder, and the `lead_fast` and `lead_lv` benches make `act`
-lead the requests on the whole macro by 1.5 times the routed lead at ss_cold and ff_hot.
+for fast mode, ss_n40C_1v35 and ff_n40C_1v56 for low-voltage mode. The flow repairs against the
+harness figures less their margin, and sign-off timing is then taken against the harness
+figures themselves, so the setup slack at the slow libraries is the margin left. After global
+placement `flow/act_cells.tcl` fixes `act`'s flop (dfrtp_1) and port buffer (buf_6) and their
+nets against repair. CTS must reconnect the flop's clock pin, so `flow/act_clock.tcl` releases it
+for the tree and the same hook fixes it again afterwards, and `flow/sta.tcl` fails unless the
+routed `act` path still runs through both fixed cells. The constraints take the mode's cycle
+and check the recovery of `act`'s flop with `done` falling as late as the pattern benches show
+it. For each library the script prints CLK to `act`, CLK to the latest request output, `done`
+to `act` falling, the lead of `act`, and how long before CLK `done` must fall for the flop to
+recover. The rows `logic_*_within_harness_slow` hold each of the three paths within its harness
+figure at the worse slow library. The lead is covered in the decoder, and the `lead_fast` and
+`lead_lv` benches make `act` lead the requests on the whole macro by 1.5 times the routed lead
+at ss_cold and ff_hot.
 
-The figures in `rtl/control_timing.svh`, in ns:
+The figures in `rtl/control_timing.svh`, in ns. The routed delays come from a `flow/run.py` run
+on that file before commit 855270e, and the same flow run again on the final cycles gave the
+same delays.
 
 | Figure | Fast mode | Low-voltage mode | Source |
 |---|---|---|---|
-| CLK to `act` rising | 1.86 | 3.83 | routed control, ss_n40C_1v60 and ss_n40C_1v35, rounded up to 10 ps |
-| CLK to the latest request output | 2.13 | 4.41 | the same |
-| `done` rising to `act` falling | 1.38 | 2.94 | the same |
-| lead of `act` forced by the lead bench at ss_cold | 0.67 | 1.43 | 1.5 times the routed lead at the slow library |
-| lead of `act` forced by the lead bench at ff_hot | 0.27 | 0.58 | the larger of 1.5 times the lead at ff_n40C_1v95 or ff_n40C_1v56 and the difference of the two rows above, which every bench already applies |
-| loop, CLK to `done` falling at ss_cold | 8.79 | 16.89 | latest over the accesses of `pattern_fast` (1.62 V) and the low-voltage accesses of `pattern_lv` (1.35 V), from `signoff sim` runs before commit 3ead45e, and the same in its clean-clone CI run |
-| cycle of every bench and the datasheet | 9.7 | 19.0 | at least 1.1 times the loop |
+| CLK to `act` rising, slow library | 1.94 | 4.01 | routed 1.866 and 3.852 (ss_n40C_1v60, ss_n40C_1v35) with the margin, over the worst of the flow runs |
+| CLK to the latest request output, slow library | 2.20 | 4.57 | routed 2.111 and 4.385 |
+| `done` rising to `act` falling, slow library | 1.49 | 3.15 | routed 1.430 and 3.053 |
+| CLK to `act` rising, fast library | 0.59 | 0.89 | routed 0.599 and 0.898 (ff_n40C_1v95, ff_n40C_1v56), rounded down |
+| CLK to the latest request output, fast library | 0.67 | 1.01 | routed 0.675 and 1.010 |
+| `done` rising to `act` falling, fast library | 0.44 | 0.65 | routed 0.440 and 0.654 |
+| lead of `act` forced by the lead bench at ss_cold | 0.67 | 1.43 | 1.5 times the routed lead of commit 3ead45e (0.444, 0.950), above 1.5 times today's (0.422, 0.899) |
+| lead of `act` forced by the lead bench at ff_hot | 0.21 | 0.32 | 1.5 times the routed lead of 3ead45e at the fast libraries, above today's (0.133, 0.197) and the fast harness's own difference |
+| loop, CLK to `done` falling at ss_cold | 9.006 | 17.297 | `signoff sim` of `pattern_fast` (1.62 V) and `pattern_lv` (1.35 V) on these figures before commit 855270e |
+| cycle of every bench and the datasheet | 9.91 | 19.03 | 1.1 times the loop |
 
-The flow run that gave the control's figures came before the commit that brought the file, and
-the same flow constrained by them routes within each of them. Every figure in the table is of
-the schematic with extracted leaf cells, or of the routed control.
+Every figure in the table is of the schematic with extracted leaf cells, or of the routed control.
 
 ## Results
 
-Every figure below comes from one `make check` run in a clean clone of commit 3ead45e
-(2026-12-23), written into the table by `doc/plots/rows.py` from that run's reports. Both
+Every figure below comes from one `make check` run in a clean clone of commit 855270e
+(2026-12-23), in a folder named `CI-Check`, written into the table by `doc/plots/rows.py` from that run's reports. Both
 configurations ended in `SIGNOFF PASS`. The bit cell, reference cell and replica cell are
 extracted from the drawn layout in every transistor run, and everything above them is the SPICE
 netlist. The row of `signoff/core.toml` runs on the extracted core. signoff words the rows of
@@ -251,58 +268,61 @@ that the row asks for, and "Where" names that corner.
 | `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | schematic, extracted leaf cells | met |
 | `pattern_fast` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `pattern_lv` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `access_fast` | at most 6 ns | 5.4639 ns | ss_cold vdd=1.62, worst of 5 values from 4.3659 to 5.4639 | `access_fast` | schematic, extracted leaf cells | met |
-| `access_lv` | at most 20 ns | 11.577 ns | ss_cold vdd=1.35, worst of 5 values from 8.2217 to 11.577 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_mean` | at least 0 mV | 443.35 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 443.35 to 655.42 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_spread` | at most 0.25 | 0.04777 | ss_cold vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.047126 to 0.04777 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_mean` | at least 0 mV | 375.8 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 375.8 to 455.81 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_spread` | at most 0.25 | 0.047652 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.044014 to 0.047652 | `sense` | schematic, extracted leaf cells | met |
+| `access_fast` | at most 6 ns | 5.5585 ns | ss_cold vdd=1.62, worst of 5 values from 3.0939 to 5.5585 | `access_fast` | schematic, extracted leaf cells | met |
+| `access_lv` | at most 20 ns | 11.76 ns | ss_cold vdd=1.35, worst of 5 values from 5.286 to 11.76 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_mean` | at least 0 mV | 443.56 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 443.56 to 655.46 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_spread` | at most 0.25 | 0.047782 | ss_cold vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.047094 to 0.047782 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_mean` | at least 0 mV | 375.84 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 375.84 to 455.76 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_spread` | at most 0.25 | 0.047663 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.044084 to 0.047663 | `sense` | schematic, extracted leaf cells | met |
 | `hold_margin_mean` | at least 0 mV | 355.59 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples, worst of 5 values from 355.59 to 416.56 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `hold_margin_spread` | at most 0.25 | 0.045305 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples, worst of 5 values from 0.023456 to 0.045305 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_mean` | at least 0 mV | 241.27 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples, worst of 10 values from 241.27 to 474.64 | `write` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_spread` | at most 0.25 | 0.11577 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples, worst of 10 values from 0.057838 to 0.11577 | `write` | extracted leaf cell (bitcell8t) | met |
-| `read_energy` | at most 8 pJ | 7.6273 pJ | tt | `energy` | schematic, extracted leaf cells | met |
-| `array_leakage` | at most 1 nA | 3.0381 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
+| `read_energy` | at most 8 pJ | 7.6145 pJ | tt | `energy` | schematic, extracted leaf cells | met |
+| `array_leakage` | at most 1 nA | 3.0371 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
 | `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | schematic, extracted leaf cells | met (stretch) |
-| `model_fast` | at most 15 % | 0.731 % | tt | `model` | model | met |
-| `model_lv` | at most 15 % | 0.14 % | tt | `model` | model | met |
+| `model_fast` | at most 15 % | 0.376 % | tt | `model` | model | met |
+| `model_lv` | at most 15 % | 0.083 % | tt | `model` | model | met |
 | `logic_bench` | at most 0 | 0 | tt | `logic_bench` | logic | met |
 | `logic_reset` | at most 0 | 0 | tt | `logic_bench` | logic | met |
-| `logic_setup_slow` | at least 0 ns | 0.0058 ns | tt | `logic_flow` | logic | met |
-| `logic_hold_slow` | at least 0 ns | 0.2767 ns | tt | `logic_flow` | logic | met |
-| `logic_setup_fast` | at least 0 ns | 1.0529 ns | tt | `logic_flow` | logic | met |
-| `logic_hold_fast` | at least 0 ns | 0.0881 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_slow` | at least 0 ns | 0.0738 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_slow` | at least 0 ns | 0.2513 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_fast` | at least 0 ns | 1.0354 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_fast` | at least 0 ns | 0.0777 ns | tt | `logic_flow` | logic | met |
 | `logic_route` | at most 0 | 0 | tt | `logic_flow` | logic | met |
-| `wordline_peak_fast` | at most 10 % | 0.90513 % | ff_hot, worst of 5 values from 0.43171 to 0.90513 | `pattern_fast` | schematic, extracted leaf cells | met |
-| `wordline_peak_lv` | at most 10 % | 0.82928 % | ff_hot, worst of 5 values from 0.43171 to 0.82928 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `wordline_peak_fast` | at most 10 % | 0.99135 % | ff_hot, worst of 5 values from 0.43204 to 0.99135 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `wordline_peak_lv` | at most 10 % | 0.99135 % | ff_hot, worst of 5 values from 0.43204 to 0.99135 | `pattern_lv` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `replica_skew_fast` | at most 50 ps | 19.441 ps | sf_cold vdd=1.62, worst of 5 values from 9.2666 to 19.441 | `access_fast` | schematic, extracted leaf cells | met |
-| `replica_skew_lv` | at most 50 ps | 28.564 ps | sf_cold vdd=1.35, worst of 5 values from 10.677 to 28.564 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_mean` | at least 0 mV | 230.89 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 230.89 to 287.39 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_spread` | at most 0.25 | 0.087924 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.069971 to 0.087924 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_mean` | at least 0 mV | 200.27 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 200.27 to 267.44 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_spread` | at most 0.25 | 0.10083 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.068153 to 0.10083 | `sense` | schematic, extracted leaf cells | met |
-| `replica_lv_slower` | at least 1.5 | 2.9019 | sf_cold vdd=1.35, worst of 5 values from 2.9019 to 4.015 | `access_lv` | schematic, extracted leaf cells | met |
-| `rblref_headroom` | at least 0 mV | 118.42 mV | ss_cold vdd=1.35 sample 10, worst of 200 values from 118.42 to 417.2 | `sense` | schematic, extracted leaf cells | met |
-| `sense_nominal_d0` | at least 0 mV | 651.33 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
+| `replica_skew_fast` | at most 50 ps | 19.121 ps | sf_cold vdd=1.62, worst of 5 values from 8.9497 to 19.121 | `access_fast` | schematic, extracted leaf cells | met |
+| `replica_skew_lv` | at most 50 ps | 28.83 ps | sf_cold vdd=1.35, worst of 5 values from 11.458 to 28.83 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_mean` | at least 0 mV | 230.92 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 230.92 to 287.42 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_spread` | at most 0.25 | 0.087993 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.069978 to 0.087993 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_mean` | at least 0 mV | 200.31 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 200.31 to 267.45 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_spread` | at most 0.25 | 0.10054 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.068159 to 0.10054 | `sense` | schematic, extracted leaf cells | met |
+| `replica_lv_slower` | at least 1.5 | 2.9129 | ss_cold vdd=1.35, worst of 5 values from 2.9129 to 4.0256 | `access_lv` | schematic, extracted leaf cells | met |
+| `rblref_headroom` | at least 0 mV | 118.37 mV | ss_cold vdd=1.35 sample 10, worst of 200 values from 118.37 to 417.64 | `sense` | schematic, extracted leaf cells | met |
+| `sense_nominal_d0` | at least 0 mV | 650.79 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
 | `model_march_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_march_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_replica_lv_slower` | at least 1.5 | 4.8095 | tt | `march` | model | met |
-| `lv_bit_failure` | at most -4.5 | -89.425 | ss_cold vdd=1.35, worst of 2 values from -118.83 to -89.425 | `yield` | model | met |
-| `lv_array_failure` | at most -2 | -87.016 | ss_cold vdd=1.35, worst of 2 values from -116.42 to -87.016 | `yield` | model | met |
-| `logic_act_lead_slow` | at most 0.667 | 0.6357 | tt | `logic_flow` | logic | met |
-| `logic_act_lead_fast` | at most 0.667 | 0.6338 | tt | `logic_flow` | logic | met |
-| `done_before_clock_fast` | at least 0 ns | 0.91558 ns | ss_cold, worst of 5 values from 0.91558 to 3.4611 | `pattern_fast` | schematic, extracted leaf cells | met |
-| `done_before_clock_lv` | at least 0 ns | 0.98339 ns | ss_cold, worst of 5 values from 0.98339 to 3.5603 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `lead_wordline_peak_fast` | at most 10 % | 0.46215 % | ff_hot, worst of 2 values from 0.39051 to 0.46215 | `lead_fast` | schematic, extracted leaf cells | met |
-| `lead_wordline_peak_lv` | at most 10 % | 0.55709 % | ff_hot, worst of 2 values from 0.45325 to 0.55709 | `lead_lv` | schematic, extracted leaf cells | met |
-| `lead_replica_skew_fast` | at most 50 ps | 19.872 ps | ss_cold, worst of 2 values from 12.748 to 19.872 | `lead_fast` | schematic, extracted leaf cells | met |
-| `lead_replica_skew_lv` | at most 50 ps | 29.712 ps | ss_cold, worst of 2 values from 19.097 to 29.712 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lv_bit_failure` | at most -4.5 | -89.627 | ss_cold vdd=1.35, worst of 2 values from -120.29 to -89.627 | `yield` | model | met |
+| `lv_array_failure` | at most -2 | -87.219 | ss_cold vdd=1.35, worst of 2 values from -117.89 to -87.219 | `yield` | model | met |
+| `logic_act_lead_slow` | at most 0.667 | 0.6303 | tt | `logic_flow` | logic | met |
+| `logic_act_lead_fast` | at most 0.667 | 0.6329 | tt | `logic_flow` | logic | met |
+| `done_before_clock_fast` | at least 0 ns | 0.95451 ns | ss_cold, worst of 5 values from 0.95451 to 5.8172 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `done_before_clock_lv` | at least 0 ns | 0.99613 ns | ss_cold, worst of 5 values from 0.99613 to 5.9297 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_fast` | at most 10 % | 0.58216 % | ff_hot, worst of 2 values from 0.39052 to 0.58216 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_lv` | at most 10 % | 0.55948 % | ff_hot, worst of 2 values from 0.4522 to 0.55948 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_fast` | at most 50 ps | 19.837 ps | ss_cold, worst of 2 values from 12.913 to 19.837 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_lv` | at most 50 ps | 28.636 ps | ss_cold, worst of 2 values from 20.419 to 28.636 | `lead_lv` | schematic, extracted leaf cells | met |
 | `lead_bits_fast` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_fast` | schematic, extracted leaf cells | met |
 | `lead_bits_lv` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_lv` | schematic, extracted leaf cells | met |
-| `logic_done_recovery_slow` | at most 0 ns | -0.4783 ns | tt | `logic_flow` | logic | met |
-| `logic_done_recovery_fast` | at most 0 ns | -0.1529 ns | tt | `logic_flow` | logic | met |
+| `logic_done_recovery_slow` | at most 0 ns | -0.42 ns | tt | `logic_flow` | logic | met |
+| `logic_done_recovery_fast` | at most 0 ns | -0.1354 ns | tt | `logic_flow` | logic | met |
+| `logic_act_within_harness_slow` | at least 0 ns | 0.0738 ns | tt | `logic_flow` | logic | met |
+| `logic_request_within_harness_slow` | at least 0 ns | 0.0892 ns | tt | `logic_flow` | logic | met |
+| `logic_clear_within_harness_slow` | at least 0 ns | 0.0598 ns | tt | `logic_flow` | logic | met |
 | `reference_over_bit` (`signoff/core.toml`) | 0.4 to 0.6 | 0.52521 | ff_hot, worst of 3 values from 0.51733 to 0.52521 | `core_refratio` | extracted | met |
 
 The margin rows print the excess over the specification's limit, so a mean of at least 0 together
@@ -310,10 +330,32 @@ with a sigma over mean of at most 0.25 states that mean less 4 sigma meets the l
 not met. The stretch row `array_leakage` is missed, because the idle current is dominated by the
 periphery on VDD (0.66 uA against 0.10 uA on VDDA in the run of d689dc1). With the control on its
 routed timing, `access_fast` grew from 4.05 ns to 5.46 ns at ss_cold (about 0.9 ns of it the
-control and 0.55 ns the decoder's lag line), and `read_energy` from 7.20 pJ to 7.63 pJ. All four
+control and 0.55 ns the decoder's lag line), and the margin on the control's figures brought it
+to 5.56 ns. At ff_hot the whole-macro benches now run on the fast libraries' control delays, and
+`access_fast` there reads 3.09 ns (4.37 ns on the slow figures of 3ead45e). All four
 planted faults were caught in the same run: `amp_inputs_swapped` fails `sense_nominal_d0`,
 `repen_ungated` fails `model_replica_lv_slower`, `act_not_cleared` fails `logic_bench`, and
 `refcell_stack_one_pair` fails the LVS of the reference cell in `signoff/core.toml`.
+
+## Quick start
+
+Run the typical-corner pattern from a fresh clone (one whole-macro run of about 10 minutes on one
+core, so the same on two cores):
+
+```
+make all && signoff sim signoff/tickselect.toml pattern_fast --corner tt
+```
+
+Run the tests and the whole sign-off (this is what `.ci/run` calls):
+
+```
+make check
+```
+
+On two cores `make check` took 124.2 minutes in the clean-clone run of 36bed13, over the 100
+minutes that CI allows it, and the runs of commit 855270e are about 2 % longer. On this
+project's eight-core machine it takes under an hour (see the run times below). The two-core
+budget is open in `signoff/pending`.
 
 ## What the runs are made of
 
@@ -324,7 +366,7 @@ listed here.
 |---|---|
 | Corners | Every row without a `corners` list ran at all five corners of the locked file (tt, ss_cold, ff_hot, sf_cold, fs_hot), and both temperatures where the row asks for them. The sense rows ran at ss_cold and ff_hot, as the specification asks. |
 | Transistors | Every analog block in the whole-macro benches is a transistor netlist on the kit's devices: the leaf cells netlisted from `cells/` and the SPICE levels in `spice/`. The control is the one block that is not: it runs as RTL in d_cosim, and each of its inputs and outputs passes through a kit standard-cell buffer on its own supply. |
-| Figures from simulation | `benches/readout.py` reads the waveforms that the same ngspice run wrote, for the pattern and access decks and for the lead benches, which run their own deck through `benches/macro_run.py`; `benches/hold.py`, `write.py` and `sense.py` run ngspice on the netlist that signoff hands them, once a sample, and fail when a run fails or its output can't be read. |
+| Figures from simulation | `benches/readout.py` reads the waveforms that the same ngspice run wrote, for the pattern, access and lead benches, which write and run their own decks through `benches/macro_run.py` and fail on any ngspice error or a control that does not load; `benches/hold.py`, `write.py` and `sense.py` run ngspice on the netlist that signoff hands them, once a sample, and fail when a run fails or its output can't be read. |
 | Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks, the model bench's own access runs and the lead benches keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass, a relative tolerance of 3e-3 and a voltage tolerance of 100 uV. The leakage deck judges an idle average and runs with trtol 7 alone. |
 | Model | `model`, `march` and `yield` take every parameter of the real-number model from block runs of the corner on the same netlist that signoff hands them (`benches/blocks.py`), and `model` compares the model with its own whole-macro runs. `logic_bench` reads the typical parameters in `model/typical.params`. |
 | Logic | `logic_bench` runs the control RTL inside the model in Icarus, and `logic_flow` runs the stock OpenROAD flow on the same RTL. Both have no transistor corner; their rows sit at tt with that reason. |
@@ -332,6 +374,11 @@ listed here.
 | Sense slice | The `sense` bench is a slice of the macro: two live columns of sixteen cells, fourteen more cells on the selected word line (all storing 0, the heaviest word), the reference and replica columns, sixteen amp inputs on RBLREF, and the decoder and timing netlists of the macro. The table below compares it with the macro. |
 
 ### Sense slice against the macro
+
+The table below was not run again for commit 855270e. Since then the slice's stand-in and the
+macro's harness both take the margined figures, and at ff_hot both take the fast libraries'
+figures, from the same timing file, so they still agree with each other, but the leads below
+are those of the older figures.
 
 The word-line lead is RWL less RRWL at half supply, rising, in picoseconds. The macro's figure is
 its read of the all-0 word (word 5), the word the slice reads, taken from the waveforms of
@@ -363,19 +410,7 @@ signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in
 which CI prints. The locked limits are in `signoff/tickselect.limits.toml`, and the benches, cells,
 project rows and planted faults in `signoff/tickselect.toml`.
 
-Run the typical-corner pattern from a fresh clone:
-
-```
-make all && signoff sim signoff/tickselect.toml pattern_fast --corner tt
-```
-
-Run the tests (this is what `.ci/run` calls):
-
-```
-make check
-```
-
-`make check` builds the cell netlists, the control and the bench stimulus from source, runs the
+The two commands are in the quick start above. `make check` builds the cell netlists, the control and the bench stimulus from source, runs the
 pytest suite in `tests/`, then runs `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`.
 
@@ -386,85 +421,91 @@ into `doc/datasheet.md` from the reports of the last `make signoff`.
 
 ## Run times
 
-The run times below come from the same clean-clone run. Each entry is the wall time of the
-bench's runs at that corner, taken from the run folders that signoff writes. Every run is one
-thread (ngspice, Icarus, or the flow with one core), and seven ran at a time on eight cores
-(`make signoff` allows one run for each 3.4 GB of memory), so the times stand close to CPU time,
-slowed by the runs beside them.
+The run times below come from the same clean-clone run of 855270e, on this project's
+eight-core machine, unpinned. Each entry is the wall time of the bench's runs at that corner,
+taken from the run folders that signoff writes. Every run is one thread (ngspice, Icarus, or the
+flow with one core), and seven ran at a time (`make signoff` allows one run for each 3.4 GB of
+memory), so the times stand close to CPU time, slowed by the runs beside them.
 
 | Bench | Corner | Runs | Seconds |
 |---|---|---|---|
-| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 89 |
-| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 88 |
-| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 96 |
-| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 102 |
-| `access_fast` | tt, vdd = 1.62 V | 1 | 103 |
-| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 149 |
-| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 139 |
-| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 154 |
-| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 154 |
-| `access_lv` | tt, vdd = 1.35 V | 1 | 160 |
-| `energy` | tt | 1 | 103 |
-| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 64 (0.6 a sample) |
-| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 69 (0.7 a sample) |
-| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 66 (0.7 a sample) |
-| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 68 (0.7 a sample) |
-| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 60 (0.6 a sample) |
-| `lead_fast` | ff_hot | 1 | 280 |
-| `lead_fast` | ss_cold | 1 | 257 |
-| `lead_lv` | ff_hot | 1 | 315 |
-| `lead_lv` | ss_cold | 1 | 278 |
-| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 152 |
+| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 94 |
+| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 77 |
+| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 106 |
+| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 94 |
+| `access_fast` | tt, vdd = 1.62 V | 1 | 92 |
+| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 152 |
+| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 146 |
+| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 165 |
+| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 165 |
+| `access_lv` | tt, vdd = 1.35 V | 1 | 149 |
+| `energy` | tt | 1 | 90 |
+| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 49 (0.5 a sample) |
+| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 49 (0.5 a sample) |
+| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 50 (0.5 a sample) |
+| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 53 (0.5 a sample) |
+| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 52 (0.5 a sample) |
+| `lead_fast` | ff_hot | 1 | 250 |
+| `lead_fast` | ss_cold | 1 | 236 |
+| `lead_lv` | ff_hot | 1 | 277 |
+| `lead_lv` | ss_cold | 1 | 252 |
+| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 125 |
 | `logic_bench` | none (no_corners) | 1 | 36 |
-| `logic_flow` | none (no_corners) | 1 | 79 |
-| `march` | ff_hot | 1 | 103 |
-| `march` | fs_hot | 1 | 106 |
-| `march` | sf_cold | 1 | 109 |
-| `march` | ss_cold | 1 | 109 |
-| `march` | tt | 1 | 114 |
-| `model` | tt | 1 | 281 |
-| `pattern_fast` | ff_hot | 1 | 713 |
-| `pattern_fast` | fs_hot | 1 | 668 |
-| `pattern_fast` | sf_cold | 1 | 704 |
-| `pattern_fast` | ss_cold | 1 | 679 |
-| `pattern_fast` | tt | 1 | 707 |
-| `pattern_lv` | ff_hot | 1 | 835 |
-| `pattern_lv` | fs_hot | 1 | 807 |
-| `pattern_lv` | sf_cold | 1 | 833 |
-| `pattern_lv` | ss_cold | 1 | 966 |
-| `pattern_lv` | tt | 1 | 952 |
-| `pattern_lv` | tt, vlv = 1.2 V | 1 | 829 |
-| `sense` | ff_hot, vdd = 1.35 V | 100 | 2036 (20.4 a sample) |
-| `sense` | ff_hot, vdd = 1.62 V | 30 | 478 (15.9 a sample) |
-| `sense` | ss_cold, vdd = 1.35 V | 101 | 1979 (19.6 a sample) |
-| `sense` | ss_cold, vdd = 1.62 V | 30 | 573 (19.1 a sample) |
-| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 54 (0.5 a sample) |
-| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 49 (0.5 a sample) |
-| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 57 (0.6 a sample) |
-| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 50 (0.5 a sample) |
-| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 56 (0.6 a sample) |
-| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 57 (0.6 a sample) |
-| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 52 (0.5 a sample) |
-| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 54 (0.5 a sample) |
-| `write` | tt, 0 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
-| `write` | tt, 85 C, vdd = 1.35 V | 100 | 57 (0.6 a sample) |
-| `yield` | ff_hot, vdd = 1.35 V | 1 | 246 |
-| `yield` | ss_cold, vdd = 1.35 V | 1 | 258 |
-| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 41 |
-| `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 38 |
-| `core_refratio` (`signoff/core.toml`) | tt | 1 | 39 |
+| `logic_flow` | none (no_corners) | 1 | 70 |
+| `march` | ff_hot | 1 | 84 |
+| `march` | fs_hot | 1 | 88 |
+| `march` | sf_cold | 1 | 106 |
+| `march` | ss_cold | 1 | 103 |
+| `march` | tt | 1 | 99 |
+| `model` | tt | 1 | 264 |
+| `pattern_fast` | ff_hot | 1 | 575 |
+| `pattern_fast` | fs_hot | 1 | 550 |
+| `pattern_fast` | sf_cold | 1 | 578 |
+| `pattern_fast` | ss_cold | 1 | 542 |
+| `pattern_fast` | tt | 1 | 575 |
+| `pattern_lv` | ff_hot | 1 | 801 |
+| `pattern_lv` | fs_hot | 1 | 798 |
+| `pattern_lv` | sf_cold | 1 | 820 |
+| `pattern_lv` | ss_cold | 1 | 805 |
+| `pattern_lv` | tt | 1 | 831 |
+| `pattern_lv` | tt, vlv = 1.2 V | 1 | 790 |
+| `sense` | ff_hot, vdd = 1.35 V | 100 | 1442 (14.4 a sample) |
+| `sense` | ff_hot, vdd = 1.62 V | 30 | 460 (15.3 a sample) |
+| `sense` | ss_cold, vdd = 1.35 V | 101 | 1841 (18.2 a sample) |
+| `sense` | ss_cold, vdd = 1.62 V | 30 | 528 (17.6 a sample) |
+| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 59 (0.6 a sample) |
+| `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 58 (0.6 a sample) |
+| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
+| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 60 (0.6 a sample) |
+| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
+| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 59 (0.6 a sample) |
+| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 47 (0.5 a sample) |
+| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 52 (0.5 a sample) |
+| `write` | tt, 0 C, vdd = 1.35 V | 100 | 46 (0.5 a sample) |
+| `write` | tt, 85 C, vdd = 1.35 V | 100 | 46 (0.5 a sample) |
+| `yield` | ff_hot, vdd = 1.35 V | 1 | 204 |
+| `yield` | ss_cold, vdd = 1.35 V | 1 | 237 |
+| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 29 |
+| `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 26 |
+| `core_refratio` (`signoff/core.toml`) | tt | 1 | 27 |
 
-All runs together took about 314 CPU minutes (18,811 s), and the planted faults' reruns 120 s
-more: 316 against the budget of 200. The pattern runs took 145 minutes, the sense samples 84,
-the hold and write samples 15, the access runs 21, the lead runs 19, and the model, march and
-yield runs 22 (the flow 1.3 and the logic bench 0.6). The longest single run, `pattern_lv` at
-ss_cold, took 966 s, over the 12 minutes allowed to one run. The whole of `.ci/run`, with the
-pytest suite, took 51 min 25 s of wall time. Both misses stand in `signoff/pending` (key
-`ci_cpu_budget`). Against the run of 77dff42 the pattern runs grew by 16 minutes, because the
-cycles of the routed control (9.7 ns and 19.0 ns against 8 ns and 12 ns) lengthen them by 21 %
-and 48 % of simulated time, the sense samples by 7 minutes, because the slice now waits out the
-control's delays, and the lead benches are new. The steps taken and their figures are in
-`doc/failures.rst`.
+The whole of `.ci/run` took 46 min 9 s of wall time and 281 CPU minutes (user 271.2, system 9.9,
+from `time`). The run folders sum to 276 CPU minutes: `pattern_lv` 80.8, `sense` 71.2,
+`pattern_fast` 47.0, `access_lv` 12.9, `write` 9.1, `lead_lv` 8.8, `lead_fast` 8.1, `march` 8.0,
+`access_fast` 7.7, `yield` 7.4, `model` 4.4, `hold` 4.2, `leakage` 2.1, `energy` 1.5,
+`core_refratio` 1.4, `logic_flow` 1.2 and `logic_bench` 0.6. The planted faults' reruns took 83 s
+more, and the longest single run, `pattern_lv` at tt, took 831 s.
+
+| Machine | Commit | Wall time | CPU minutes | Status |
+|---|---|---|---|---|
+| eight cores, unpinned | 855270e | 46 min 9 s | 281 | green |
+| two cores (`taskset -c 0,1`) | 36bed13 | 124.2 min | 242.7 | green, over the 100 minutes allowed |
+| two cores (`taskset -c 0,1`) | 855270e | not run | | |
+
+No two-core run of 855270e was made. Its cycles are 2 % (fast) and 0.2 % (low-voltage) longer
+than those of 36bed13, and its eight-core CPU time (281) is close to the 303.7 of that run, so a
+two-core run would again take over 100 minutes. The budget stands open in `signoff/pending`
+(key `ci_cpu_budget`), and the levers tried are in the design failures.
 
 ## Files
 
@@ -474,8 +515,8 @@ control's delays, and the lead benches are new. The steps taken and their figure
 | `spice/` | core, decoder, column, timing, control wrapper and the top `tickselect` |
 | `rtl/` | the control `tickselect_ctrl`, its d_cosim wrapper and the control timing file `control_timing.svh` |
 | `model/` | the real-number model, its pattern top and the typical parameters |
-| `flow/` | the OpenROAD flow script of the control, its configuration and constraints |
-| `benches/` | ngspice decks, the stimulus writer and the command benches |
+| `flow/` | the OpenROAD flow script of the control, its configuration, constraints and the hooks that fix `act`'s cells |
+| `benches/` | ngspice decks of the energy and leakage runs, the stimulus writer, and the command benches, which write the whole-macro decks themselves |
 | `margins/` | hold, write and sense margin measurement |
 | `tests/` | pytest suite, the control's testbench in `tests/logic/`, inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `layout/` | Magic Tcl script of the drawn core and the script that plots it |

@@ -59,14 +59,17 @@ In the diagram x marks a don't-care input or an unknown output. The testbenches 
 MODE, A and D at the falling CLK edge, half a cycle ahead of the rising edge that samples them,
 and every figure below was taken that way.
 
-Every transistor testbench gives the control the routed control's own delays at the kit's slow
-libraries (ss, -40 C, 5 % derate), each path on its own, at every corner. The figures are those
-of the README's control timing table: 1.86 ns and 3.83 ns from CLK to `act`, 2.13 ns and
-4.41 ns to the other control outputs, and 1.38 ns and 2.94 ns from `done` to `act` falling
-(fast and low-voltage mode). The control may raise `act` ahead of the address, and the decoder's
-lag line covers that lead. The shortest cycle is the loop from CLK to `done` falling at ss_cold
-with at least 10 % to spare. The kit has no slow library at 0 C, the coldest temperature of the
-specification, and the -40 C libraries are likely slower than the cells at 0 C.
+Every transistor testbench gives the control the routed control's own delays, each path on its
+own, at the Liberty library that matches the corner's process (5 % derate). At ff_hot these are
+the fast libraries (ff, -40 C): 0.59 ns and 0.89 ns from CLK to `act`, 0.67 ns and 1.01 ns to
+the other control outputs, and 0.44 ns and 0.65 ns from `done` to `act` falling (fast and
+low-voltage mode). At every other corner they are the slow libraries (ss, -40 C) with a margin
+of at least 50 ps or 3 %: 1.94 ns and 4.01 ns to `act`, 2.20 ns and 4.57 ns to the other
+outputs, and 1.49 ns and 3.15 ns to `act` falling. The control may raise `act` ahead of the
+address, and the decoder's lag line covers that lead. The shortest cycle is the loop from CLK to
+`done` falling at ss_cold with at least 10 % to spare. The kit has no slow library at 0 C, the
+coldest temperature of the specification, and the -40 C libraries are likely slower than the
+cells at 0 C.
 
 A reset (RST_N low) that comes within one cycle of an access edge leaves the addressed word
 undefined, because in the routed control the reset reaches `act` and the request outputs along
@@ -74,27 +77,28 @@ paths of different delay.
 
 | Parameter | Fast mode | Low-voltage mode |
 |---|---|---|
-| tCYC, shortest cycle time | 9.7 ns | 19.0 ns |
-| Loop, CLK to `done` falling, at ss_cold | 8.79 ns | 16.89 ns |
-| `done` falling to the next CLK edge at tCYC, least over the corners | 0.92 ns (ss_cold) | 2.11 ns (ss_cold) |
+| tCYC, shortest cycle time | 9.91 ns | 19.03 ns |
+| Loop, CLK to `done` falling, at ss_cold | 8.96 ns | 17.31 ns |
+| `done` falling to the next CLK edge at tCYC, least over the corners | 0.95 ns (ss_cold) | 1.00 ns (ss_cold) |
 | tAC, CLK rising to the last Q bit valid into 10 fF, limit | 6 ns | 20 ns |
-| tAC, worst over the corners at the lowest supply of the mode | 5.46 ns (ss_cold, 1.62 V) | 11.58 ns (ss_cold, 1.35 V) |
-| tAC, best over the corners at the lowest supply of the mode | 4.37 ns (ff_hot, 1.62 V) | 8.22 ns (ff_hot, 1.35 V) |
+| tAC, worst over the corners at the lowest supply of the mode | 5.56 ns (ss_cold, 1.62 V) | 11.76 ns (ss_cold, 1.35 V) |
+| tAC, best over the corners at the lowest supply of the mode | 3.09 ns (ff_hot, 1.62 V, fast libraries' control) | 5.29 ns (ff_hot, 1.35 V, fast libraries' control) |
 
-Every figure in the table comes from the clean-clone CI run of 3ead45e, on the schematic with
+Every figure in the table comes from the clean-clone CI run of 855270e, on the schematic with
 extracted leaf cells. The loop is the latest fall of `done` over the accesses of `pattern_fast`
-(1.62 V) and of the low-voltage accesses of `pattern_lv` (1.35 V) at ss_cold, and `signoff sim`
-runs of the same netlists before that commit gave the same figures, from which the cycles were
-set. The fast-mode writes of `pattern_lv` leave the least time before the next edge in that
-bench, 0.98 ns, which the table counts as fast mode. The tAC rows come from `access_fast` and
-`access_lv`.
+(1.62 V) and of `pattern_lv` (1.35 V) at ss_cold. The cycles were set at 1.1 times the loops of
+`signoff sim` runs before that commit (9.006 ns and 17.297 ns, taken at the older cycles), and
+at its own cycle the low-voltage cycle is 1.099 times its loop. The fast-mode rows of the
+least time before the next edge come from `pattern_fast`, the low-voltage ones from `pattern_lv`.
+The tAC rows come from `access_fast` and `access_lv`, and the best figures are at ff_hot, where
+the testbenches run the control on the fast libraries' delays.
 
 ## Operating conditions
 
 | Mode | MODE | VDD | Temperature | Cycle time in the testbenches |
 |---|---|---|---|---|
-| fast | 0 | 1.62 to 1.98 V | 0 to 85 C | 9.7 ns |
-| low-voltage | 1 | 1.35 to 1.5 V | 0 to 85 C | 19.0 ns |
+| fast | 0 | 1.62 to 1.98 V | 0 to 85 C | 9.91 ns |
+| low-voltage | 1 | 1.35 to 1.5 V | 0 to 85 C | 19.03 ns |
 
 The testbenches hold VDD, VDDA and VDDL at the same voltage, and no run takes them apart. The
 MCU changes the supply only while the macro is idle, and it sets MODE to 1 before VDD leaves the
@@ -130,7 +134,8 @@ The plots below were made by `doc/plots/plot.py` from runs recorded by `doc/plot
 with `signoff sim` into `build/datasheet/`. Every run simulates the bit cell, and the reference
 and replica cells where the bench holds them, as extracted from the drawn layout (capacitance
 only). Everything above them is the SPICE schematic with estimated wire loads. The access runs
-were made on the files of commit 3ead45e, with the control on its routed timing. The
+were made on the files of commit 3ead45e, with the control on its routed timing before the
+margin and the fast-library harness of commit 855270e, and were not run again. The
 failure-rate runs were made on the files of commit 4020ad8, and the sense, hold and write runs on
 those of commit 44629b8, whose cells, netlists and those three benches are the same. The
 failure-rate and sense runs are of the slice before its control stand-in took the routed
@@ -189,61 +194,64 @@ Generated by doc/plots/rows.py from build/signoff/tickselect/report.json (signof
 | `pattern_lv_typical` | at least 512 bits | 512 bits | tt | `pattern_lv` | schematic, extracted leaf cells | met |
 | `pattern_fast` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `pattern_lv` | at least 512 bits | 512 bits | tt, worst of 5 values from 512 to 512 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `access_fast` | at most 6 ns | 5.4639 ns | ss_cold vdd=1.62, worst of 5 values from 4.3659 to 5.4639 | `access_fast` | schematic, extracted leaf cells | met |
-| `access_lv` | at most 20 ns | 11.577 ns | ss_cold vdd=1.35, worst of 5 values from 8.2217 to 11.577 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_mean` | at least 0 mV | 443.35 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 443.35 to 655.42 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d0_spread` | at most 0.25 | 0.04777 | ss_cold vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.047126 to 0.04777 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_mean` | at least 0 mV | 375.8 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 375.8 to 455.81 | `sense` | schematic, extracted leaf cells | met |
-| `sense_margin_d1_spread` | at most 0.25 | 0.047652 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.044014 to 0.047652 | `sense` | schematic, extracted leaf cells | met |
+| `access_fast` | at most 6 ns | 5.5585 ns | ss_cold vdd=1.62, worst of 5 values from 3.0939 to 5.5585 | `access_fast` | schematic, extracted leaf cells | met |
+| `access_lv` | at most 20 ns | 11.76 ns | ss_cold vdd=1.35, worst of 5 values from 5.286 to 11.76 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_mean` | at least 0 mV | 443.56 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 443.56 to 655.46 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d0_spread` | at most 0.25 | 0.047782 | ss_cold vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.047094 to 0.047782 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_mean` | at least 0 mV | 375.84 mV | ff_hot vdd=1.35, mean of 100 samples, worst of 2 values from 375.84 to 455.76 | `sense` | schematic, extracted leaf cells | met |
+| `sense_margin_d1_spread` | at most 0.25 | 0.047663 | ff_hot vdd=1.35, sigma/mean of 100 samples, worst of 2 values from 0.044084 to 0.047663 | `sense` | schematic, extracted leaf cells | met |
 | `hold_margin_mean` | at least 0 mV | 355.59 mV | sf_cold temp=85 vdd=1.35, mean of 100 samples, worst of 5 values from 355.59 to 416.56 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `hold_margin_spread` | at most 0.25 | 0.045305 | sf_cold temp=85 vdd=1.35, sigma/mean of 100 samples, worst of 5 values from 0.023456 to 0.045305 | `hold` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_mean` | at least 0 mV | 241.27 mV | fs_hot temp=0 vdd=1.35, mean of 100 samples, worst of 10 values from 241.27 to 474.64 | `write` | extracted leaf cell (bitcell8t) | met |
 | `write_margin_spread` | at most 0.25 | 0.11577 | fs_hot temp=0 vdd=1.35, sigma/mean of 100 samples, worst of 10 values from 0.057838 to 0.11577 | `write` | extracted leaf cell (bitcell8t) | met |
-| `read_energy` | at most 8 pJ | 7.6273 pJ | tt | `energy` | schematic, extracted leaf cells | met |
-| `array_leakage` | at most 1 nA | 3.0381 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
+| `read_energy` | at most 8 pJ | 7.6145 pJ | tt | `energy` | schematic, extracted leaf cells | met |
+| `array_leakage` | at most 1 nA | 3.0371 nA | tt temp=85 vdd=1.35 | `leakage` | schematic, extracted leaf cells | missed (stretch) |
 | `checkerboard_1v2` | at least 512 bits | 512 bits | tt vlv=1.2 | `pattern_lv` | schematic, extracted leaf cells | met (stretch) |
-| `model_fast` | at most 15 % | 0.731 % | tt | `model` | model | met |
-| `model_lv` | at most 15 % | 0.14 % | tt | `model` | model | met |
+| `model_fast` | at most 15 % | 0.376 % | tt | `model` | model | met |
+| `model_lv` | at most 15 % | 0.083 % | tt | `model` | model | met |
 | `logic_bench` | at most 0 | 0 | tt | `logic_bench` | logic | met |
 | `logic_reset` | at most 0 | 0 | tt | `logic_bench` | logic | met |
-| `logic_setup_slow` | at least 0 ns | 0.0058 ns | tt | `logic_flow` | logic | met |
-| `logic_hold_slow` | at least 0 ns | 0.2767 ns | tt | `logic_flow` | logic | met |
-| `logic_setup_fast` | at least 0 ns | 1.0529 ns | tt | `logic_flow` | logic | met |
-| `logic_hold_fast` | at least 0 ns | 0.0881 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_slow` | at least 0 ns | 0.0738 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_slow` | at least 0 ns | 0.2513 ns | tt | `logic_flow` | logic | met |
+| `logic_setup_fast` | at least 0 ns | 1.0354 ns | tt | `logic_flow` | logic | met |
+| `logic_hold_fast` | at least 0 ns | 0.0777 ns | tt | `logic_flow` | logic | met |
 | `logic_route` | at most 0 | 0 | tt | `logic_flow` | logic | met |
-| `wordline_peak_fast` | at most 10 % | 0.90513 % | ff_hot, worst of 5 values from 0.43171 to 0.90513 | `pattern_fast` | schematic, extracted leaf cells | met |
-| `wordline_peak_lv` | at most 10 % | 0.82928 % | ff_hot, worst of 5 values from 0.43171 to 0.82928 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `wordline_peak_fast` | at most 10 % | 0.99135 % | ff_hot, worst of 5 values from 0.43204 to 0.99135 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `wordline_peak_lv` | at most 10 % | 0.99135 % | ff_hot, worst of 5 values from 0.43204 to 0.99135 | `pattern_lv` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_fast` | schematic, extracted leaf cells | met |
 | `q_hold_in_writes_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `replica_skew_fast` | at most 50 ps | 19.441 ps | sf_cold vdd=1.62, worst of 5 values from 9.2666 to 19.441 | `access_fast` | schematic, extracted leaf cells | met |
-| `replica_skew_lv` | at most 50 ps | 28.564 ps | sf_cold vdd=1.35, worst of 5 values from 10.677 to 28.564 | `access_lv` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_mean` | at least 0 mV | 230.89 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 230.89 to 287.39 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d0_spread` | at most 0.25 | 0.087924 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.069971 to 0.087924 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_mean` | at least 0 mV | 200.27 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 200.27 to 267.44 | `sense` | schematic, extracted leaf cells | met |
-| `sense_fast_margin_d1_spread` | at most 0.25 | 0.10083 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.068153 to 0.10083 | `sense` | schematic, extracted leaf cells | met |
-| `replica_lv_slower` | at least 1.5 | 2.9019 | sf_cold vdd=1.35, worst of 5 values from 2.9019 to 4.015 | `access_lv` | schematic, extracted leaf cells | met |
-| `rblref_headroom` | at least 0 mV | 118.42 mV | ss_cold vdd=1.35 sample 10, worst of 200 values from 118.42 to 417.2 | `sense` | schematic, extracted leaf cells | met |
-| `sense_nominal_d0` | at least 0 mV | 651.33 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
+| `replica_skew_fast` | at most 50 ps | 19.121 ps | sf_cold vdd=1.62, worst of 5 values from 8.9497 to 19.121 | `access_fast` | schematic, extracted leaf cells | met |
+| `replica_skew_lv` | at most 50 ps | 28.83 ps | sf_cold vdd=1.35, worst of 5 values from 11.458 to 28.83 | `access_lv` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_mean` | at least 0 mV | 230.92 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 230.92 to 287.42 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d0_spread` | at most 0.25 | 0.087993 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.069978 to 0.087993 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_mean` | at least 0 mV | 200.31 mV | ff_hot vdd=1.62, mean of 30 samples, worst of 2 values from 200.31 to 267.45 | `sense` | schematic, extracted leaf cells | met |
+| `sense_fast_margin_d1_spread` | at most 0.25 | 0.10054 | ff_hot vdd=1.62, sigma/mean of 30 samples, worst of 2 values from 0.068159 to 0.10054 | `sense` | schematic, extracted leaf cells | met |
+| `replica_lv_slower` | at least 1.5 | 2.9129 | ss_cold vdd=1.35, worst of 5 values from 2.9129 to 4.0256 | `access_lv` | schematic, extracted leaf cells | met |
+| `rblref_headroom` | at least 0 mV | 118.37 mV | ss_cold vdd=1.35 sample 10, worst of 200 values from 118.37 to 417.64 | `sense` | schematic, extracted leaf cells | met |
+| `sense_nominal_d0` | at least 0 mV | 650.79 mV | ss_cold vdd=1.35 | `sense` | schematic, extracted leaf cells | met |
 | `model_march_fast` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_march_lv` | at most 0 bits | 0 bits | tt, worst of 5 values from 0 to 0 | `march` | model | met |
 | `model_replica_lv_slower` | at least 1.5 | 4.8095 | tt | `march` | model | met |
-| `lv_bit_failure` | at most -4.5 | -89.425 | ss_cold vdd=1.35, worst of 2 values from -118.83 to -89.425 | `yield` | model | met |
-| `lv_array_failure` | at most -2 | -87.016 | ss_cold vdd=1.35, worst of 2 values from -116.42 to -87.016 | `yield` | model | met |
-| `logic_act_lead_slow` | at most 0.667 | 0.6357 | tt | `logic_flow` | logic | met |
-| `logic_act_lead_fast` | at most 0.667 | 0.6338 | tt | `logic_flow` | logic | met |
-| `done_before_clock_fast` | at least 0 ns | 0.91558 ns | ss_cold, worst of 5 values from 0.91558 to 3.4611 | `pattern_fast` | schematic, extracted leaf cells | met |
-| `done_before_clock_lv` | at least 0 ns | 0.98339 ns | ss_cold, worst of 5 values from 0.98339 to 3.5603 | `pattern_lv` | schematic, extracted leaf cells | met |
-| `lead_wordline_peak_fast` | at most 10 % | 0.46215 % | ff_hot, worst of 2 values from 0.39051 to 0.46215 | `lead_fast` | schematic, extracted leaf cells | met |
-| `lead_wordline_peak_lv` | at most 10 % | 0.55709 % | ff_hot, worst of 2 values from 0.45325 to 0.55709 | `lead_lv` | schematic, extracted leaf cells | met |
-| `lead_replica_skew_fast` | at most 50 ps | 19.872 ps | ss_cold, worst of 2 values from 12.748 to 19.872 | `lead_fast` | schematic, extracted leaf cells | met |
-| `lead_replica_skew_lv` | at most 50 ps | 29.712 ps | ss_cold, worst of 2 values from 19.097 to 29.712 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lv_bit_failure` | at most -4.5 | -89.627 | ss_cold vdd=1.35, worst of 2 values from -120.29 to -89.627 | `yield` | model | met |
+| `lv_array_failure` | at most -2 | -87.219 | ss_cold vdd=1.35, worst of 2 values from -117.89 to -87.219 | `yield` | model | met |
+| `logic_act_lead_slow` | at most 0.667 | 0.6303 | tt | `logic_flow` | logic | met |
+| `logic_act_lead_fast` | at most 0.667 | 0.6329 | tt | `logic_flow` | logic | met |
+| `done_before_clock_fast` | at least 0 ns | 0.95451 ns | ss_cold, worst of 5 values from 0.95451 to 5.8172 | `pattern_fast` | schematic, extracted leaf cells | met |
+| `done_before_clock_lv` | at least 0 ns | 0.99613 ns | ss_cold, worst of 5 values from 0.99613 to 5.9297 | `pattern_lv` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_fast` | at most 10 % | 0.58216 % | ff_hot, worst of 2 values from 0.39052 to 0.58216 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_wordline_peak_lv` | at most 10 % | 0.55948 % | ff_hot, worst of 2 values from 0.4522 to 0.55948 | `lead_lv` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_fast` | at most 50 ps | 19.837 ps | ss_cold, worst of 2 values from 12.913 to 19.837 | `lead_fast` | schematic, extracted leaf cells | met |
+| `lead_replica_skew_lv` | at most 50 ps | 28.636 ps | ss_cold, worst of 2 values from 20.419 to 28.636 | `lead_lv` | schematic, extracted leaf cells | met |
 | `lead_bits_fast` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_fast` | schematic, extracted leaf cells | met |
 | `lead_bits_lv` | at least 80 bits | 80 bits | ss_cold, worst of 2 values from 80 to 80 | `lead_lv` | schematic, extracted leaf cells | met |
-| `logic_done_recovery_slow` | at most 0 ns | -0.4783 ns | tt | `logic_flow` | logic | met |
-| `logic_done_recovery_fast` | at most 0 ns | -0.1529 ns | tt | `logic_flow` | logic | met |
+| `logic_done_recovery_slow` | at most 0 ns | -0.42 ns | tt | `logic_flow` | logic | met |
+| `logic_done_recovery_fast` | at most 0 ns | -0.1354 ns | tt | `logic_flow` | logic | met |
+| `logic_act_within_harness_slow` | at least 0 ns | 0.0738 ns | tt | `logic_flow` | logic | met |
+| `logic_request_within_harness_slow` | at least 0 ns | 0.0892 ns | tt | `logic_flow` | logic | met |
+| `logic_clear_within_harness_slow` | at least 0 ns | 0.0598 ns | tt | `logic_flow` | logic | met |
 | `reference_over_bit` (`signoff/core.toml`) | 0.4 to 0.6 | 0.52521 | ff_hot, worst of 3 values from 0.51733 to 0.52521 | `core_refratio` | extracted | met |
 
 Not met:
 
-- `array_leakage` (stretch) is missed: 3.0381 nA against at most 1 nA at tt temp=85 vdd=1.35.
+- `array_leakage` (stretch) is missed: 3.0371 nA against at most 1 nA at tt temp=85 vdd=1.35.
 <!-- rows end -->
