@@ -25,6 +25,8 @@ BENCHES = [
     ("sense slice", MACRO, "sense", (1.62, 1.35)),
     ("whole macro", MACRO, "access_fast", (1.62,)),
     ("whole macro", MACRO, "access_lv", (1.35,)),
+    ("whole macro", MACRO, "lead_fast", (1.62,)),
+    ("whole macro", MACRO, "lead_lv", (1.35,)),
     ("drawn core", CORE, "core_refratio", (1.62, 1.35)),
 ]
 
@@ -35,10 +37,15 @@ FIGURES = {
     "access_fast": ["tac_ns", "wl_skew_ps", "bits_correct"],
     "access_lv": ["tac_ns", "wl_skew_ps", "replica_lv_over_fast", "bits_correct"],
     "core_refratio": ["ref_ratio"],
+    "lead_fast": ["wl_peak_pct", "wl_skew_ps", "bits_correct"],
+    "lead_lv": ["wl_peak_pct", "wl_skew_ps", "bits_correct"],
 }
 
+# The lead benches write and read in their mode, the low-voltage one at the corner's vlv
+SUPPLY = {"lead_lv": "vlv"}
+
 # Longest first, so that the whole-macro runs start at once
-ORDER = ["access_fast", "access_lv", "core_refratio", "sense", "write", "hold"]
+ORDER = ["lead_fast", "lead_lv", "access_fast", "access_lv", "core_refratio", "sense", "write", "hold"]
 WORKERS = 4
 TIMEOUT_MINUTES = 45
 
@@ -56,7 +63,8 @@ def corners(config):
 
 
 def command(config, bench, corner, vdd):
-    return ["signoff", "sim", config, bench, "--corner", corner, "--at", f"vdd={vdd}", "--samples", "0"]
+    supply = SUPPLY.get(bench, "vdd")
+    return ["signoff", "sim", config, bench, "--corner", corner, "--at", f"{supply}={vdd}", "--samples", "0"]
 
 
 def parse(bench, corner, output):
@@ -182,7 +190,9 @@ def note(results, seconds):
         "",
         "The tickselect macro runs in fast mode from 1.62 V to 1.98 V and in low-voltage mode from "
         "1.35 V to 1.5 V, both over 0 C to 85 C. The shortest bench of each block ran once without "
-        "mismatch at ss and 0 C and at ff and 85 C, each at the lowest supply of both modes. These are "
+        "mismatch at ss and 0 C and at ff and 85 C, each at the lowest supply of both modes. The lead "
+        "benches add a short write-and-read of the whole macro in each mode, on the control of the "
+        "corner's library with act leading the requests. These are "
         "nominal ``signoff sim`` runs outside CI and are not a sign-off. " + source_words + " With "
         "``--samples 0`` signoff leaves out every row that takes mismatch samples, so the bitcell "
         "benches are judged by no row here and give their margins alone. The runs took "

@@ -454,5 +454,7 @@ folder, netlist or flow log. The fixes landed in commit 855270e.
    * - R40
      - The crossings were not run again after the decoder and control changed.
      - low
-     - Not run yet.
-     - ``crossings_rerun`` in ``signoff/pending``
+     - ``make crossings`` was run again on commit 5cda36e with the short write-and-read lead
+       benches added at ss_cold and ff_hot, 1.62 V and 1.35 V: 0 misses, every lead bench
+       reading 80 of 80 bits.
+     - ``doc/crossings.rst``
