@@ -65,6 +65,12 @@ layout-png: doc/core.png
 doc/core.png: $(BUILD)/layout/core.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py $< $@
 
+# glibc's malloc asks for transparent huge pages: ngspice's device and matrix data of a
+# whole-macro deck (about 3 GB) then take far fewer TLB misses, about 17 % off a run, with
+# byte-identical waveforms (doc/failures.rst, the two-core budget). Older glibc ignores it.
+GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+export GLIBC_TUNABLES
+
 # Every configuration in signoff/, whole; the verdict is the last line of each run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -265,22 +265,28 @@ def run(spice, stop, waves, output):
 
 
 def read_run(spice, vdd, low_voltage, folder):
-    # Breakpoints end the run 0.3 ns after SAE falls, so the latch is read
-    # after the fall at every corner without simulating idle time.
+    # The run ends 0.3 ns after both outputs have latched their bits, once the amp's decision
+    # time has passed, or 0.3 ns after SAE falls if that comes first. At ss_cold and 1.35 V SAE
+    # stays up about 5 ns after the latches have settled.
     spice.command("save " + " ".join(READ_WAVES))
-    moment = 0.0
     limit = read_limit(low_voltage)
-    stages = (("rise", f"v(sae) > {vdd / 2}", f"tran {STEP} {limit:.4e}"),
-              ("fall", f"v(sae) < {vdd / 2}", "resume"),
-              ("settling", None, "resume"))
-    for stage, condition, command in stages:
+
+    def advance(stage, conditions, command):
         spice.command("delete all")
-        spice.command(f"stop when {condition or f'time > {moment + 0.3e-9:.4e}'}")
+        for condition in conditions:
+            spice.command(f"stop {condition}")
         spice.command(command)
         spice.command("wrdata progress.txt v(sae)")
         moment = sense.read_waves(folder / "progress.txt", ["v(sae)"])["time"][-1]
         if moment >= limit * (1 - 1e-6):
-            raise sense.SimulationError(f"no SAE {stage} within {limit * 1e9:.1f} ns")
+            raise sense.SimulationError(f"no {stage} within {limit * 1e9:.1f} ns")
+        return moment
+
+    rise = advance("SAE rise", [f"when v(sae) > {vdd / 2}"], f"tran {STEP} {limit:.4e}")
+    latched = (f"when time > {rise + DECISION_TIME:.4e} when v(q0) < {0.2 * vdd:.4f}"
+               f" when v(q1) > {0.8 * vdd:.4f}")
+    moment = advance("SAE fall or latched outputs", [f"when v(sae) < {vdd / 2}", latched], "resume")
+    advance("settling", [f"when time > {moment + 0.3e-9:.4e}"], "resume")
     spice.command("delete all")
     spice.command("wrdata read.txt " + " ".join(READ_WAVES))
 
@@ -308,7 +314,12 @@ def main():
     # offset is searched with both inputs about the sampled RBLREF level. At
     # the mean of a read-0 pair (near 0.75 V at ss) the amp cannot resolve a
     # small input within the SAE pulse at all.
-    after = min(DECISION_TIME, read["sae_fall"] - read["sae_rise"])
+    if read["sae_fall"] is None:
+        if waves["time"][-1] < read["sae_rise"] + DECISION_TIME:
+            raise sense.SimulationError("the read run ends inside the decision time")
+        after = DECISION_TIME
+    else:
+        after = min(DECISION_TIME, read["sae_fall"] - read["sae_rise"])
     time, volts = sense.replay_window(waves["time"], waves["v(sae)"], read["sae_rise"],
                                       SAE_LEAD, after)
     (folder / "offset.sp").write_text(offset_deck(header, netlist, vdd, time, volts))

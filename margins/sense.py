@@ -153,15 +153,16 @@ def latched_bit(q, vdd):
 # READ RUN
 
 def read_figures(waves, vdd):
-    """Figures of one read of 0 (column 0) and 1 (column 1) at one SAE pulse."""
+    """Figures of one read of 0 (column 0) and 1 (column 1) at one SAE pulse; sae_fall is None
+    where the run ended with SAE still high."""
     time, sae = waves["time"], waves["v(sae)"]
     rise = crossing(time, sae, vdd / 2, rising=True)
-    try:
+    # a run that ends once both latches hold their bits may end before SAE falls
+    fall = None
+    if sae[-1] < vdd / 2:
         fall = crossing(time, sae, vdd / 2, rising=False, after=rise)
-    except SimulationError as error:
-        raise SimulationError("SAE never fell: " + str(error)) from error
-    if time[-1] - fall < 0.1e-9:
-        raise SimulationError("the read run ends as SAE falls")
+        if time[-1] - fall < 0.1e-9:
+            raise SimulationError("the read run ends as SAE falls")
 
     def at_rise(name):
         return value_at(time, waves[name], rise)
@@ -170,6 +171,10 @@ def read_figures(waves, vdd):
     sampled1 = (at_rise("v(xd1.xsa.sp)"), at_rise("v(xd1.xsa.sn)"))
     threshold = at_rise("v(vt)")
     reference = min(sampled0[1], sampled1[1])
+    latched0 = latched_bit(waves["v(q0)"][-1], vdd) == 0
+    latched1 = latched_bit(waves["v(q1)"][-1], vdd) == 1
+    if fall is None and not (latched0 and latched1):
+        raise SimulationError("SAE never fell and the outputs did not latch")
     return {
         "sae_rise": rise,
         "sae_fall": fall,
@@ -178,6 +183,6 @@ def read_figures(waves, vdd):
         "reference": (sampled0[1] + sampled1[1]) / 2,
         "swing_mv": 1000 * (waves["v(rbl0)"][0] - at_rise("v(rbl0)")),
         "headroom_mv": 1000 * (reference - threshold - HEADROOM_V),
-        "latched0": latched_bit(waves["v(q0)"][-1], vdd) == 0,
-        "latched1": latched_bit(waves["v(q1)"][-1], vdd) == 1,
+        "latched0": latched0,
+        "latched1": latched1,
     }

@@ -136,9 +136,16 @@ def test_a_late_latch_is_reported():
     assert figures["latched1"]
 
 
-def test_sae_that_never_falls_fails():
+def test_sae_that_never_falls_with_an_unlatched_output_fails():
     with pytest.raises(sense.SimulationError):
-        sense.read_figures(sense.read_waves(CASES / "sense_read_stuck.txt", NAMES), VDD)
+        sense.read_figures(sense.read_waves(CASES / "sense_read_stuck_unlatched.txt", NAMES), VDD)
+
+
+# the read run may end once both outputs hold their bits, before SAE falls
+def test_a_run_ending_with_sae_high_and_both_outputs_latched_has_no_fall():
+    figures = sense.read_figures(sense.read_waves(CASES / "sense_read_stuck.txt", NAMES), VDD)
+    assert figures["sae_fall"] is None
+    assert figures["latched0"] and figures["latched1"]
 
 
 @pytest.mark.parametrize("name", ["sense_garbled.txt", "sense_truncated.txt", "sense_nan.txt",
