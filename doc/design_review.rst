@@ -449,8 +449,11 @@ folder, netlist or flow log. The fixes landed in commit 855270e.
    * - R39
      - CI pinned to two cores took 124.2 minutes (242.7 CPU minutes), past CI's 120.
      - fatal for landing
-     - Not fixed. The levers tried are in the design failures, and none kept the figures.
-     - ``ci_cpu_budget`` in ``signoff/pending``
+     - Not fixed. Huge pages for ngspice and the early end of the sense read keep every figure
+       and are taken, but the clean-clone CI of e4a88f7 pinned to two cores still took
+       133.5 minutes (260.8 CPU minutes). The other levers tried moved figures and are in the
+       design failures, three recorded attempts in all.
+     - ``ci_cpu_budget`` in ``signoff/pending``, with that run's figure
    * - R40
      - The crossings were not run again after the decoder and control changed.
      - low

@@ -667,3 +667,57 @@ the clean-clone CI run of 855270e, at the new cycles, the loops read 8.955 ns an
 the low-voltage cycle is 1.099 times its loop, 0.07 % short of 1.1. ``done`` still falls
 0.996 ns before the next edge there (``done_before_clock_lv``). The next change to the timing
 file should raise ``CYCLE_LV`` to 19.05 ns and take the loop from a run at that cycle.
+
+Two-core CI: levers taken and tried at 855270e
+----------------------------------------------
+
+This is the third recorded attempt at the two-core budget, after the entries on CI over its
+CPU budget and on the levers tried at 36bed13. The clean-clone CI of 855270e cost 281 CPU minutes
+on eight cores, close to the 303.7 of 36bed13, so a two-core run would again have passed
+100 minutes. The levers below were tried on single runs, one core each, against the run before
+the change at the same corner, and a lever was taken only where every figure it printed stayed
+the same.
+
+- Taken: transparent huge pages. ngspice holds about 3 GB for a whole-macro deck and about
+  1.25 GB for a sense sample (the slice's deck expands to about 275,000 lines, 48 model bins an
+  instance), and this machine gives huge pages only where a program asks for them (``madvise``).
+  With ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1`` glibc 2.41 asks for them. The first 40 ns of
+  ``pattern_fast`` at tt took 40.7 s against 49.1 s (transient 27.4 s against 33.4 s, expansion
+  11.7 s against 13.8 s) and wrote byte-identical waveforms; a sense sample at ss_cold, 1.35 V,
+  took 12.4 s against 15.1 to 20.4 s and printed the same figures. The Makefile exports the
+  variable, so ``make signoff`` and ``make check`` carry it.
+- Taken: the sense read run ends 0.3 ns after both outputs have latched their bits, once the
+  amp's decision time (1 ns) has passed, or after ``sae`` falls if that comes first. At ss_cold
+  and 1.35 V ``sae`` stays up 6.5 ns, while Q0 lands 1.61 ns and Q1 0.73 ns after it rises. Every
+  figure was the same to 0.01 mV in nominal runs at ss_cold and ff_hot at 1.35 V and 1.62 V and in
+  one mismatch sample at ss_cold, 1.35 V, and a sample took about 22 % less (17.1 s to 12.1 s at
+  ss_cold, 1.35 V). A run whose outputs do not latch still runs to the fall of ``sae``, and one that
+  reaches neither fails (a test replays a held Q0).
+- Rejected: ``nrd = nrs = 0`` in the periphery, which cut the whole-macro equations from 22,502
+  to 19,724 but saved no time and moved ``done_fall`` at tt by 0.48 ns (the kit puts about
+  260 ohm of diffusion in each of them).
+- Rejected: ``itl4 = 30``, which gave the same run at the same cost.
+- Rejected: device bypass in the sense slice, which moved margins by 2.5 mV and ran slower.
+- Not taken: starting ``pattern_lv`` from the cells that its first sixteen fast writes leave,
+  which would save 14 % of the run (those writes are cycle for cycle the first sixteen cycles of
+  ``pattern_fast`` at the same corner and supply), because it drops the fast-write stimulus from
+  the low-voltage bench.
+- Not pursued: the DC sweep of the march bench's currents takes 37 Newton iterations a point
+  (2,405 for 65 points, 7.5 s).
+
+To find the run-to-run spread of ``pattern_fast`` at tt, null perturbations were run on whole
+runs: a 1e-21 F capacitor on one node moved ``done_fall`` by 1 ps and reordering two instances
+moved ``wl_peak`` by 2e-5 %, from 512 bits, 0.5990 %, 7.2667 ns and a ``done`` to clock of
+2.64327 ns. The profile of that run: 7,981 points, 37,983 Newton iterations, device load 432 s,
+factor 54 s, solve 14.6 s and truncation 37 s of 593 s.
+
+The clean-clone CI of e4a88f7, which has both levers, pinned to two cores, ended green after
+133.5 minutes and 260.8 CPU minutes, with every row's figures as in the run of 855270e. The
+levers took about 13 % off a pattern run at tt and the sense samples cost 62 CPU minutes, but the
+lead benches, the fast-library harness and the longer cycles added since 36bed13 cost more than
+that. What is left is the simulations' own cost: the pattern runs take 117 CPU minutes at a
+100 ps step that binds, and each of the 261 sense samples spends about 6 s of its 13 to 15 s
+parsing the slice and expanding the kit's mismatch models for its 1,264 devices. Reaching 100 minutes needs
+about 60 CPU minutes less, which no lever that keeps the figures has given, so the budget stays
+open. Levers for the next attempt are a lighter sense slice that keeps its loads (its 14 other amp
+inputs and loads are 392 of its devices) and a step study of the pattern decks.

@@ -254,7 +254,9 @@ Every figure in the table is of the schematic with extracted leaf cells, or of t
 
 Every figure below comes from one `make check` run in a clean clone of commit 855270e
 (2026-12-23), in a folder named `CI-Check`, written into the table by `doc/plots/rows.py` from that run's reports. Both
-configurations ended in `SIGNOFF PASS`. The bit cell, reference cell and replica cell are
+configurations ended in `SIGNOFF PASS`. The clean-clone run of commit e4a88f7, pinned to two
+cores in a folder named `CI-Final`, also ended in `SIGNOFF PASS` for both and printed the same
+worst, least and greatest figure in every row (compared row by row with this table). The bit cell, reference cell and replica cell are
 extracted from the drawn layout in every transistor run, and everything above them is the SPICE
 netlist. The row of `signoff/core.toml` runs on the extracted core. signoff words the rows of
 `signoff/tickselect.toml` "on the schematic" because that configuration is of kind `models`. The
@@ -352,10 +354,10 @@ Run the tests and the whole sign-off (this is what `.ci/run` calls):
 make check
 ```
 
-On two cores `make check` took 124.2 minutes in the clean-clone run of 36bed13, over the 100
-minutes that CI allows it, and the runs of commit 855270e are about 2 % longer. On this
-project's eight-core machine it takes under an hour (see the run times below). The two-core
-budget is open in `signoff/pending`.
+On two cores (`taskset -c 0,1`) `make check` took 133.5 minutes in the clean-clone run of
+e4a88f7, over the 100 minutes that CI allows it, and on this project's eight-core machine it
+takes under an hour (see the run times below). The two-core budget is open in
+`signoff/pending`.
 
 ## What the runs are made of
 
@@ -367,11 +369,11 @@ listed here.
 | Corners | Every row without a `corners` list ran at all five corners of the locked file (tt, ss_cold, ff_hot, sf_cold, fs_hot), and both temperatures where the row asks for them. The sense rows ran at ss_cold and ff_hot, as the specification asks. |
 | Transistors | Every analog block in the whole-macro benches is a transistor netlist on the kit's devices: the leaf cells netlisted from `cells/` and the SPICE levels in `spice/`. The control is the one block that is not: it runs as RTL in d_cosim, and each of its inputs and outputs passes through a kit standard-cell buffer on its own supply. |
 | Figures from simulation | `benches/readout.py` reads the waveforms that the same ngspice run wrote, for the pattern, access and lead benches, which write and run their own decks through `benches/macro_run.py` and fail on any ngspice error or a control that does not load; `benches/hold.py`, `write.py` and `sense.py` run ngspice on the netlist that signoff hands them, once a sample, and fail when a run fails or its output can't be read. |
-| Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks, the model bench's own access runs and the lead benches keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass, a relative tolerance of 3e-3 and a voltage tolerance of 100 uV. The leakage deck judges an idle average and runs with trtol 7 alone. |
+| Simulator settings | Every run has one ngspice thread, and the whole-macro decks and the sense slice use KLU. The whole-macro decks keep the largest step at 100 ps, no longer than the d_cosim delay. The access and energy decks, the model bench's own access runs and the lead benches keep the trtol of 1 that ngspice sets where XSPICE devices are present. The pattern decks judge logic levels and run with trtol 7, device bypass, a relative tolerance of 3e-3 and a voltage tolerance of 100 uV. The leakage deck judges an idle average and runs with trtol 7 alone. Every run started through `make` has glibc ask for transparent huge pages (`GLIBC_TUNABLES`), which changes no waveform. |
 | Model | `model`, `march` and `yield` take every parameter of the real-number model from block runs of the corner on the same netlist that signoff hands them (`benches/blocks.py`), and `model` compares the model with its own whole-macro runs. `logic_bench` reads the typical parameters in `model/typical.params`. |
 | Logic | `logic_bench` runs the control RTL inside the model in Icarus, and `logic_flow` runs the stock OpenROAD flow on the same RTL. Both have no transistor corner; their rows sit at tt with that reason. |
 | Schematic or layout | The bit cell, reference cell and replica cell are simulated as extracted from `layout/core.tcl` (capacitance only) in every bench of `signoff/tickselect.toml` that uses them, the access rows included, as the specification states them. The other cells and the SPICE levels are schematics with estimated wire loads. signoff words every row of this configuration "on the schematic", because its kind is `models`; the drawn core alone is judged in `signoff/core.toml`. |
-| Sense slice | The `sense` bench is a slice of the macro: two live columns of sixteen cells, fourteen more cells on the selected word line (all storing 0, the heaviest word), the reference and replica columns, sixteen amp inputs on RBLREF, and the decoder and timing netlists of the macro. The table below compares it with the macro. |
+| Sense slice | The `sense` bench is a slice of the macro: two live columns of sixteen cells, fourteen more cells on the selected word line (all storing 0, the heaviest word), the reference and replica columns, sixteen amp inputs on RBLREF, and the decoder and timing netlists of the macro. Its read run ends 0.3 ns after both outputs have latched, once the amp's 1 ns decision time has passed, or after `sae` falls if that comes first. The table below compares it with the macro. |
 
 ### Sense slice against the macro
 
@@ -421,91 +423,97 @@ into `doc/datasheet.md` from the reports of the last `make signoff`.
 
 ## Run times
 
-The run times below come from the same clean-clone run of 855270e, on this project's
-eight-core machine, unpinned. Each entry is the wall time of the bench's runs at that corner,
-taken from the run folders that signoff writes. Every run is one thread (ngspice, Icarus, or the
-flow with one core), and seven ran at a time (`make signoff` allows one run for each 3.4 GB of
-memory), so the times stand close to CPU time, slowed by the runs beside them.
+The run times below come from the clean-clone run of e4a88f7 pinned to two cores
+(`taskset -c 0,1`, so `nproc` reads 2), started with an empty HOME from a folder named
+`CI-Final`. Each entry is the wall time of the bench's runs at that corner, taken from the run
+folders that signoff writes. Every run is one thread (ngspice, Icarus, or the flow with one core)
+and two ran at a time, so the times stand close to CPU time.
 
 | Bench | Corner | Runs | Seconds |
 |---|---|---|---|
-| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 94 |
-| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 77 |
-| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 106 |
-| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 94 |
-| `access_fast` | tt, vdd = 1.62 V | 1 | 92 |
-| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 152 |
-| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 146 |
-| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 165 |
-| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 165 |
-| `access_lv` | tt, vdd = 1.35 V | 1 | 149 |
-| `energy` | tt | 1 | 90 |
-| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 49 (0.5 a sample) |
-| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 49 (0.5 a sample) |
-| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 50 (0.5 a sample) |
-| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 53 (0.5 a sample) |
-| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 52 (0.5 a sample) |
-| `lead_fast` | ff_hot | 1 | 250 |
-| `lead_fast` | ss_cold | 1 | 236 |
-| `lead_lv` | ff_hot | 1 | 277 |
-| `lead_lv` | ss_cold | 1 | 252 |
-| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 125 |
-| `logic_bench` | none (no_corners) | 1 | 36 |
-| `logic_flow` | none (no_corners) | 1 | 70 |
-| `march` | ff_hot | 1 | 84 |
-| `march` | fs_hot | 1 | 88 |
-| `march` | sf_cold | 1 | 106 |
-| `march` | ss_cold | 1 | 103 |
-| `march` | tt | 1 | 99 |
-| `model` | tt | 1 | 264 |
-| `pattern_fast` | ff_hot | 1 | 575 |
-| `pattern_fast` | fs_hot | 1 | 550 |
-| `pattern_fast` | sf_cold | 1 | 578 |
-| `pattern_fast` | ss_cold | 1 | 542 |
-| `pattern_fast` | tt | 1 | 575 |
-| `pattern_lv` | ff_hot | 1 | 801 |
-| `pattern_lv` | fs_hot | 1 | 798 |
-| `pattern_lv` | sf_cold | 1 | 820 |
-| `pattern_lv` | ss_cold | 1 | 805 |
-| `pattern_lv` | tt | 1 | 831 |
-| `pattern_lv` | tt, vlv = 1.2 V | 1 | 790 |
-| `sense` | ff_hot, vdd = 1.35 V | 100 | 1442 (14.4 a sample) |
-| `sense` | ff_hot, vdd = 1.62 V | 30 | 460 (15.3 a sample) |
-| `sense` | ss_cold, vdd = 1.35 V | 101 | 1841 (18.2 a sample) |
-| `sense` | ss_cold, vdd = 1.62 V | 30 | 528 (17.6 a sample) |
-| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 59 (0.6 a sample) |
+| `access_fast` | ff_hot, vdd = 1.62 V | 1 | 86 |
+| `access_fast` | fs_hot, vdd = 1.62 V | 1 | 83 |
+| `access_fast` | sf_cold, vdd = 1.62 V | 1 | 96 |
+| `access_fast` | ss_cold, vdd = 1.62 V | 1 | 81 |
+| `access_fast` | tt, vdd = 1.62 V | 1 | 73 |
+| `access_lv` | ff_hot, vdd = 1.35 V | 1 | 147 |
+| `access_lv` | fs_hot, vdd = 1.35 V | 1 | 143 |
+| `access_lv` | sf_cold, vdd = 1.35 V | 1 | 151 |
+| `access_lv` | ss_cold, vdd = 1.35 V | 1 | 152 |
+| `access_lv` | tt, vdd = 1.35 V | 1 | 152 |
+| `energy` | tt | 1 | 104 |
+| `hold` | ff_hot, 85 C, vdd = 1.35 V | 100 | 64 (0.6 a sample) |
+| `hold` | fs_hot, 85 C, vdd = 1.35 V | 100 | 69 (0.7 a sample) |
+| `hold` | sf_cold, 85 C, vdd = 1.35 V | 100 | 65 (0.6 a sample) |
+| `hold` | ss_cold, 85 C, vdd = 1.35 V | 100 | 73 (0.7 a sample) |
+| `hold` | tt, 85 C, vdd = 1.35 V | 100 | 68 (0.7 a sample) |
+| `lead_fast` | ff_hot | 1 | 257 |
+| `lead_fast` | ss_cold | 1 | 237 |
+| `lead_lv` | ff_hot | 1 | 285 |
+| `lead_lv` | ss_cold | 1 | 275 |
+| `leakage` | tt, 85 C, vdd = 1.35 V | 1 | 126 |
+| `logic_bench` | tt | 1 | 38 |
+| `logic_flow` | tt | 1 | 69 |
+| `march` | ff_hot | 1 | 88 |
+| `march` | fs_hot | 1 | 106 |
+| `march` | sf_cold | 1 | 120 |
+| `march` | ss_cold | 1 | 102 |
+| `march` | tt | 1 | 98 |
+| `model` | tt | 1 | 274 |
+| `pattern_fast` | ff_hot | 1 | 558 |
+| `pattern_fast` | fs_hot | 1 | 481 |
+| `pattern_fast` | sf_cold | 1 | 555 |
+| `pattern_fast` | ss_cold | 1 | 528 |
+| `pattern_fast` | tt | 1 | 509 |
+| `pattern_lv` | ff_hot | 1 | 663 |
+| `pattern_lv` | fs_hot | 1 | 739 |
+| `pattern_lv` | sf_cold | 1 | 719 |
+| `pattern_lv` | ss_cold | 1 | 678 |
+| `pattern_lv` | tt | 1 | 735 |
+| `pattern_lv` | tt, vlv = 1.2 V | 1 | 839 |
+| `sense` | ff_hot, vdd = 1.35 V | 100 | 1331 (13.3 a sample) |
+| `sense` | ff_hot, vdd = 1.62 V | 30 | 419 (14.0 a sample) |
+| `sense` | ss_cold, vdd = 1.35 V | 101 | 1529 (15.1 a sample) |
+| `sense` | ss_cold, vdd = 1.62 V | 30 | 416 (13.9 a sample) |
+| `write` | ff_hot, 0 C, vdd = 1.35 V | 100 | 55 (0.6 a sample) |
 | `write` | ff_hot, 85 C, vdd = 1.35 V | 100 | 58 (0.6 a sample) |
-| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
-| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 60 (0.6 a sample) |
-| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
-| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 59 (0.6 a sample) |
-| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 47 (0.5 a sample) |
-| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 52 (0.5 a sample) |
-| `write` | tt, 0 C, vdd = 1.35 V | 100 | 46 (0.5 a sample) |
-| `write` | tt, 85 C, vdd = 1.35 V | 100 | 46 (0.5 a sample) |
-| `yield` | ff_hot, vdd = 1.35 V | 1 | 204 |
-| `yield` | ss_cold, vdd = 1.35 V | 1 | 237 |
-| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 29 |
-| `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 26 |
-| `core_refratio` (`signoff/core.toml`) | tt | 1 | 27 |
+| `write` | fs_hot, 0 C, vdd = 1.35 V | 100 | 52 (0.5 a sample) |
+| `write` | fs_hot, 85 C, vdd = 1.35 V | 100 | 54 (0.5 a sample) |
+| `write` | sf_cold, 0 C, vdd = 1.35 V | 100 | 67 (0.7 a sample) |
+| `write` | sf_cold, 85 C, vdd = 1.35 V | 100 | 48 (0.5 a sample) |
+| `write` | ss_cold, 0 C, vdd = 1.35 V | 100 | 53 (0.5 a sample) |
+| `write` | ss_cold, 85 C, vdd = 1.35 V | 100 | 46 (0.5 a sample) |
+| `write` | tt, 0 C, vdd = 1.35 V | 100 | 59 (0.6 a sample) |
+| `write` | tt, 85 C, vdd = 1.35 V | 100 | 61 (0.6 a sample) |
+| `yield` | ff_hot, vdd = 1.35 V | 1 | 176 |
+| `yield` | ss_cold, vdd = 1.35 V | 1 | 204 |
+| `core_refratio` (`signoff/core.toml`) | ff_hot | 1 | 21 |
+| `core_refratio` (`signoff/core.toml`) | ss_cold | 1 | 23 |
+| `core_refratio` (`signoff/core.toml`) | tt | 1 | 24 |
 
-The whole of `.ci/run` took 46 min 9 s of wall time and 281 CPU minutes (user 271.2, system 9.9,
-from `time`). The run folders sum to 276 CPU minutes: `pattern_lv` 80.8, `sense` 71.2,
-`pattern_fast` 47.0, `access_lv` 12.9, `write` 9.1, `lead_lv` 8.8, `lead_fast` 8.1, `march` 8.0,
-`access_fast` 7.7, `yield` 7.4, `model` 4.4, `hold` 4.2, `leakage` 2.1, `energy` 1.5,
-`core_refratio` 1.4, `logic_flow` 1.2 and `logic_bench` 0.6. The planted faults' reruns took 83 s
-more, and the longest single run, `pattern_lv` at tt, took 831 s.
+The whole of `.ci/run` took 133 min 29 s of wall time and 260.8 CPU minutes (user 255.7, system
+5.0, from `time`). The run folders sum to 256 CPU minutes: `pattern_lv` 72.9, `sense` 61.6,
+`pattern_fast` 43.8, `access_lv` 12.4, `lead_lv` 9.3, `write` 9.2, `march` 8.6, `lead_fast` 8.2,
+`access_fast` 7.0, `yield` 6.3, `hold` 5.6, `model` 4.6, `leakage` 2.1, `energy` 1.7,
+`core_refratio` 1.1, `logic_flow` 1.1 and `logic_bench` 0.6. The planted faults' reruns took 112 s
+more, the tests 81 s, and the longest single run, `pattern_lv` at tt with vlv = 1.2 V, took 839 s.
+The whole-macro runs (pattern, access, lead and the model's own) carry about three fifths of the
+time.
 
 | Machine | Commit | Wall time | CPU minutes | Status |
 |---|---|---|---|---|
 | eight cores, unpinned | 855270e | 46 min 9 s | 281 | green |
 | two cores (`taskset -c 0,1`) | 36bed13 | 124.2 min | 242.7 | green, over the 100 minutes allowed |
-| two cores (`taskset -c 0,1`) | 855270e | not run | | |
+| two cores (`taskset -c 0,1`) | e4a88f7 | 133.5 min | 260.8 | green, over the 100 minutes allowed |
 
-No two-core run of 855270e was made. Its cycles are 2 % (fast) and 0.2 % (low-voltage) longer
-than those of 36bed13, and its eight-core CPU time (281) is close to the 303.7 of that run, so a
-two-core run would again take over 100 minutes. The budget stands open in `signoff/pending`
-(key `ci_cpu_budget`), and the levers tried are in the design failures.
+Commit e4a88f7 took two levers that leave every figure as it was: ngspice gets transparent huge
+pages (the Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), and the sense read ends
+once both outputs have latched. A two-core run of 855270e, started earlier the same day, was cut
+short when its machine restarted; against its first runs they took 13 % off a pattern run at tt
+(`pattern_fast` 583 s to 509 s, `pattern_lv` 853 s to 735 s), and a sense sample at ss_cold,
+1.35 V took 15.1 s against 18.2 s in the eight-core run. That is less than the lead benches, the
+fast-library harness and the longer cycles added since 36bed13. The budget stands open in
+`signoff/pending` (key `ci_cpu_budget`), and the levers tried are in the design failures.
 
 ## Files
 
