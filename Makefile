@@ -65,6 +65,18 @@ layout-png: doc/core.png
 doc/core.png: $(BUILD)/layout/core.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py $< $@
 
+# The edge wiring of spice/core.sp from fresh extractions of the core and its leaf cells, outside CI
+.PHONY: edge-wiring
+
+EDGE_CELLS := bitcell8t refcell replcell
+
+edge-wiring: layout
+	@mkdir -p $(BUILD)/edge-wiring
+	signoff extract -j 1 signoff/core.toml $(EDGE_CELLS) core --to $(BUILD)/edge-wiring \
+		--out $(BUILD)/signoff/edge-wiring
+	python3 layout/edge_wiring.py spice/core.sp $(BUILD)/edge-wiring/core.spice \
+		$(patsubst %,$(BUILD)/edge-wiring/%.spice,$(EDGE_CELLS))
+
 # glibc's malloc asks for transparent huge pages: ngspice's device and matrix data of a
 # whole-macro deck (about 3 GB) then take far fewer TLB misses, about 17 % off a run, with
 # byte-identical waveforms (doc/failures.rst, the two-core budget). Older glibc ignores it.

@@ -721,3 +721,20 @@ parsing the slice and expanding the kit's mismatch models for its 1,264 devices.
 about 60 CPU minutes less, which no lever that keeps the figures has given, so the budget stays
 open. Levers for the next attempt are a lighter sense slice that keeps its loads (its 14 other amp
 inputs and loads are 392 of its devices) and a step study of the pattern decks.
+
+Edge wiring from cells extracted alone
+--------------------------------------
+
+``layout/edge_wiring.py`` was to write the edge wiring of ``spice/core.sp`` as the extracted
+core less the sum of its extracted cells, pair by pair, with line-to-line couplings kept as
+couplings. On the shielded core it stops: 50 pairs come out below zero, WBLB to VSS by 3.28 fF
+a column (2.20 fF in the core against 5.53 fF in the cells), VDDA to VSS by 4.65 fF, each WWL
+and WBL to VSS by about 0.33 fF and REPEN to RBLREP by 0.06 fF. A cell extracted alone sends
+its edge fringe to the substrate, and in the array that field ends on the neighbouring line
+(WBLB faces WBLB across the cell side, 6.71 fF a pair). Every line's total still comes out
+positive (WBLB 3.90 fF), and the read bitlines' pairs are all positive since the shields
+(before them, RBL1 to VSS was also 4.0 fF below zero). The cells already hold most of the
+coupling inside a cell (WBL to RBL 7.96 of 8.45 fF) and almost none between cells. The ways
+on are a negative to-supply capacitor where a line's total stays positive, cells extracted with
+neighbours around them, or the whole-macro benches on the extracted core itself, and each
+moves every figure of the read path, so it waits for a CI run of its own.

@@ -349,9 +349,10 @@ for {set c 0} {$c < $bits + 2} {incr c} {
 }
 
 # REPLICA WORD LINE AND DRIVER GATES
-# Both on met3 over the replica column: RRWL at the free WBL track to the access gates of rows 0-9,
-# REPEN at the free WBLB track to the driver gates of rows 2-9. The WBL track goes on above row 9
-# as a VSS piece that holds the access gates of rows 10-15 off.
+# Both on met3 over the replica column: RRWL between the write tracks to the access gates of rows
+# 0-9, REPEN at the free WBLB track to the driver gates of rows 2-9. The RRWL line goes on above
+# row 9 as a VSS piece that holds the access gates of rows 10-15 off. RRWL keeps off the WBL track,
+# which shields RBLREP as VDDA.
 set col [expr {$bits + 2}]
 proc stack {xc yc} {
     rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
@@ -359,7 +360,7 @@ proc stack {xc yc} {
     rect via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
 }
 set xa [gx $col 0.35]
-set xb [gx $col 2.25]
+set xb [gx $col 1.30]
 
 # RRWL and the VSS piece
 set ytop [gy 10 0.615]
@@ -423,6 +424,26 @@ foreach col [list 0 [expr {$ncol - 1}]] {
             rect via1 [expr {$x0 + $x1 + 0.05}] $ya [expr {$x0 + $x2 - 0.05}] $yb
         }
     }
+}
+
+# READ BITLINE SHIELDS
+# A VSS line on every cell side where two read bitlines meet (RBL1 and RBL2, ..., RBL15 and RBLREF):
+# 0.14 wide in the 0.46 gap, so 0.16 from each. A via1 needs 0.26 of met2, so each line widens
+# only in the top dummy row, where no bitline runs, and lands there on the VSS rail. RBL0 gets one
+# on its dummy side as well, so that every bitline carries the same load.
+for {set col 1} {$col <= $bits + 1} {incr col 2} {
+    set x [expr {$col * $W}]
+    rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $top
+    rect metal2 [expr {$x - 0.13}] [expr {$top - 0.33}] [expr {$x + 0.13}] $top
+    rect via1 [expr {$x - 0.13}] [expr {$top - 0.295}] [expr {$x + 0.13}] [expr {$top - 0.035}]
+}
+
+# WBL tracks of the reference and replica columns as whole VDDA lines, through the held cells' stubs
+foreach col [list [expr {$bits + 1}] [expr {$bits + 2}]] {
+    set xa [gx $col 2.12]
+    set xb [gx $col 2.38]
+    if {$xa > $xb} { lassign [list $xb $xa] xa xb }
+    rect metal2 $xa 0 $xb [expr {($rows + 1) * $H}]
 }
 save core
 

@@ -329,8 +329,11 @@ xrep15 VSS VDDA RBLREP VDDA VSS replcell
 
 * EDGE WIRING
 * The extracted leaf cells carry each line's wiring inside the array. What they miss is the
-* run of every bitline through the edge dummy row to the array's lower edge and the coupling
-* between neighbouring cells, taken from the extracted core less the sum of its cells.
+* run of every bitline through the edge dummy row and the coupling between neighbouring cells.
+* These values were estimated from the core as drawn before its read bitline shields, and are
+* smaller than the shielded core less its cells (about 7.6 fF a bitline, 10.4 fF on RBLREF).
+* make edge-wiring is to write this section from the extraction, and stops while a cell alone
+* carries more to VSS than it does in the array.
 Crbl0 RBL0 VSS 4f
 Crbl1 RBL1 VSS 4f
 Crbl2 RBL2 VSS 4f
@@ -381,4 +384,5 @@ Cwbl14 WBL14 VSS 1f
 Cwblb14 WBLB14 VSS 1f
 Cwbl15 WBL15 VSS 1f
 Cwblb15 WBLB15 VSS 1f
+* END EDGE WIRING
 .ends core

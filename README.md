@@ -110,10 +110,26 @@ cell. `make layout` writes the GDS to `build/layout/`, and `make layout-png` dra
 
 ![Drawn core](doc/core.png)
 
+Every facing pair of read bitlines, and RBL15 and RBLREF, has a 0.14 um VSS line on metal 2
+between them, 0.16 um from each, tied to the VSS rail in the top dummy row; RBL0 has one on its
+dummy side too, so that all sixteen carry the same load. RBLREF and RBLREP each have a supply line on both sides: their own
+column's write bitline track, drawn whole as VDDA, and a VSS shield or the dummy column's VSS
+strap. RRWL runs between the replica column's write tracks. The shields left the pitch and the area as they were
+and, in `signoff extract` of the core before and after, cut the coupling of facing read bitlines from
+7.24 to 1.30 fF, of RBL15 to RBLREF from 7.67 to 1.62 fF and of RRWL to RBLREP from 2.39 to
+1.03 fF, while each read bitline gained 3.4 fF and RBLREF 6.2 fF in all. Most of what is left
+between bitlines lies between their via landings on metal 1, which only a change of the bit cell
+would shield.
+
 The whole-macro, sense, hold and write benches simulate the three leaf cells as extracted from
 this layout (capacitance only). `spice/core.sp` keeps as capacitors only what the leaf cells do
 not carry: each bitline's run through the dummy row to the array edge and the coupling between
-neighbouring cells, taken from the extracted core less the sum of its cells. The configuration
+neighbouring cells. Those values are estimates from the core as drawn before its read bitline
+shields (4 fF a bitline, 2 fF on RBLREF), and the shielded core less its cells carries more:
+about 7.6 fF a read bitline, 10.4 fF on RBLREF and 6.1 fF on RBLREP. `make edge-wiring` extracts
+the core and its cells and writes that section from the difference, but it stops today, because a
+cell extracted alone sends to VSS field that ends on the neighbouring line in the array (WBLB to
+VSS comes out 3.3 fF below zero). This stands in `signoff/pending` (`core_edge_wiring`). The configuration
 `signoff/core.toml` (kind analog) judges the drawn core alone: DRC in both decks, LVS against
 `spice/core.sp` and the leaf schematics, extraction, and the reference column's current over a
 conducting bit cell's on the extracted core at tt, ss_cold and ff_hot.
