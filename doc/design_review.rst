@@ -461,3 +461,54 @@ folder, netlist or flow log. The fixes landed in commit 855270e.
        benches added at ss_cold and ff_hot, 1.62 V and 1.35 V: 0 misses, every lead bench
        reading 80 of 80 bits.
      - ``doc/crossings.rst``
+
+Cases R30 to R33 and P5 come from a review of the landing of 56756cd. Their work has begun: the
+drawn core has its shields, and the rest stands open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - The reference is centred in current, not in rate, so RBLREF falls at 0.44 of a
+       conducting bitline's rate and the read-1 margin trails the read-0 one.
+     - serious
+     - Not fixed. The sense bench of e4a88f7 gives a read-1 over read-0 differential of 0.70 at
+       ss_cold, 1.35 V and 0.85 to 0.92 elsewhere.
+     - ``reference_rate_centring`` in ``signoff/pending``
+   * - R31
+     - Facing read bitlines couple by 7.24 fF and RBL15 to RBLREF by 7.67 fF in the extracted
+       core, and the benches put all of it to ground with edge capacitors that disagree with
+       the extraction.
+     - serious
+     - Part fixed. VSS shields between facing read bitlines and supply lines on both sides of
+       RBLREF and RBLREP cut the couplings to 1.30, 1.62 and 1.03 fF (RRWL to RBLREP) with the
+       pitch unchanged. The benches still carry the old edge estimates, because the generator
+       of the edge wiring stops on negative remainders.
+     - ``signoff/core.toml`` (DRC, LVS); ``core_edge_wiring`` in ``signoff/pending``
+   * - R32
+     - The model's 1 % agreement is on access time only and says little about the bitline
+       equations.
+     - moderate
+     - Not fixed.
+     - none yet
+   * - R33
+     - ``lv_bit_failure`` extrapolates from twelve samples whose sigma is known only within 0.71
+       to 1.70 times at 95 %.
+     - moderate
+     - Not fixed.
+     - none yet
+   * - P5
+     - One fixed scale on the reference has a window of under 2 % for both modes, because
+       RBLREF's capacitance over an RBL's moves from 1.06 at 1.8 V to 1.15 at 1.4 V.
+     - serious for the new row
+     - Not fixed. Taking RBLREF's drop as the read-1 differential over the sum of both, the
+       mean differentials of e4a88f7 put it at 0.41 (ss_cold) and 0.46 (ff_hot) of a read-0
+       bitline's drop at 1.35 V, so a low-voltage reference between 1.12 and 1.16 times faster
+       would bring both low-voltage corners within 0.85 to 1.15.
+     - ``reference_rate_centring`` in ``signoff/pending``

@@ -272,7 +272,13 @@ Every figure below comes from one `make check` run in a clean clone of commit 85
 (2026-12-23), in a folder named `CI-Check`, written into the table by `doc/plots/rows.py` from that run's reports. Both
 configurations ended in `SIGNOFF PASS`. The clean-clone run of commit e4a88f7, pinned to two
 cores in a folder named `CI-Final`, also ended in `SIGNOFF PASS` for both and printed the same
-worst, least and greatest figure in every row (compared row by row with this table). The bit cell, reference cell and replica cell are
+worst, least and greatest figure in every row (compared row by row with this table).
+
+The shields and the edge-wiring generator came after e4a88f7. For them a clean clone with an
+empty HOME ran the tests (248 passed) and `signoff run signoff/core.toml` (`SIGNOFF PASS`, the
+same `reference_over_bit` figures). `signoff/tickselect.toml` was not run again, because no file
+it reads changed except comment lines of `spice/core.sp`, and the three leaf cells that
+`layout/core.tcl` writes came out the same (compared cell by cell with the run of e4a88f7). The bit cell, reference cell and replica cell are
 extracted from the drawn layout in every transistor run, and everything above them is the SPICE
 netlist. The row of `signoff/core.toml` runs on the extracted core. signoff words the rows of
 `signoff/tickselect.toml` "on the schematic" because that configuration is of kind `models`. The
