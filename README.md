@@ -363,8 +363,11 @@ planted faults were caught in the same run: `amp_inputs_swapped` fails `sense_no
 
 ## Quick start
 
-Run the typical-corner pattern from a fresh clone (one whole-macro run of about 10 minutes on one
-core, so the same on two cores):
+Run the typical-corner pattern from a fresh clone (one whole-macro run on one core, so the same
+on two cores). In a fresh clone with an empty HOME, in a folder named `TickSelect`, `make all`
+and the run took 14 min 22 s together on a machine busy with other runs, and the run alone about
+10 minutes on a quiet one. `make` exports the huge-page setting for its own targets only, so this
+direct run goes without it.
 
 ```
 make all && signoff sim signoff/tickselect.toml pattern_fast --corner tt
