@@ -738,3 +738,35 @@ coupling inside a cell (WBL to RBL 7.96 of 8.45 fF) and almost none between cell
 on are a negative to-supply capacitor where a line's total stays positive, cells extracted with
 neighbours around them, or the whole-macro benches on the extracted core itself, and each
 moves every figure of the read path, so it waits for a CI run of its own.
+
+Reference centred in rate: first attempts
+-----------------------------------------
+
+Review case R30 asks for a read-1 differential at ``sae`` within 0.85 to 1.15 of the read-0 one.
+The nominal slice gives 0.699 (ss_cold, 1.35 V), 0.851 (ff_hot, 1.35 V), 0.924 (ss_cold, 1.62 V)
+and 0.862 (ff_hot, 1.62 V). Every figure here is from ``signoff sim`` of the ``sense`` bench
+with ``--samples 0`` (no mismatch) on a copy of the project, extracted leaf cells and the SPICE
+netlist above them, and none of the circuits below has landed. MODE picks the added reference
+strength, as it picks the replica load, because a change of the dummy sampling load would move
+RBLREP and with it ``sae``.
+
+- Attempt 1: long-channel legs drawing current from RBLREF, the RRWL device on top (0.42/0.45,
+  legs of 0.42/16 on VDDA and on the low-voltage select). The ratios came out 1.15, 2.08, 1.95
+  and 2.33 (in the order above), because RBLREF shared its charge into the inverted 16 um
+  channels as soon as RRWL opened: a step, not a rate.
+- Attempt 2: the same legs with the long devices on top. The ratios fell to 0.56, 0.40, 0.46 and
+  0.30, because the long channels held RBLREF flat for about 300 ps after the word line rose.
+- Attempt 3: a trim node in the timing block built as a small copy of a conducting bitline (an
+  RBL's precharge and dummy load, the RRWL read device over a four-device leg, and a two-device
+  leg that only low-voltage mode turns on), coupled onto RBLREF by a MIM capacitor. With 8 fF
+  the ratios were 0.746, 0.969, 0.976 and 0.900, and with 10 fF 0.759, 0.996, 0.985 and 0.908.
+  ``sae`` moved by at most 10 ps, and RBLREF lost 26 mV of headroom at ss_cold, 1.35 V. Ten
+  mismatch samples there kept every margin (ratios 0.69 to 0.79, least headroom 88 mV).
+
+At ss_cold and 1.35 V the amps' sampled copy of RBLREF lags the line by about 190 mV at ``sae``
+(line 0.656 V, sampled 0.914 V with the 10 fF trim): both devices of the sampling gate are nearly
+off in the 0.7 to 0.95 V band, so 79 mV more fall on the line moved the sampled node by 15 mV. A
+stronger trim would carry ff_hot at 1.35 V past 1.15 long before ss_cold reached 0.85. A one-off
+run with low-threshold PMOS in the sampling gates of the amps and the dummy loads gave 0.943 and
+0.898 at 1.35 V but moved ``sae`` by about 0.6 ns, because RBLREP carries a dummy load too. The
+next attempt is therefore in the sampler, with the replica load kept as it is.
