@@ -723,11 +723,11 @@ open. Levers for the next attempt are a lighter sense slice that keeps its loads
 inputs and loads are 392 of its devices) and a step study of the pattern decks.
 
 Where a sense sample spends its time now (sample 50 of ss_cold, 1.35 V from that run, rerun alone
-on one core with huge pages, 14.5 s in all, the same figures): loading the slice (its parsing and the
-expansion of the kit's subcircuits and parameters) 4.8 s; the read to the rise of ``sae`` 8.0 s, of which the operating point takes about 2.4 s
-(about 100 Newton iterations at some 28 ms of device load each, against 5.7 ms an iteration in
-the transient, 1,010 iterations for 322 points); the rest of the read 1.3 s and the offset search
-0.3 s.
+on one core with huge pages, 14.5 s in all, the same figures): loading the slice (parsing and the
+expansion of the kit's subcircuits and parameters) 4.8 s, the read to the rise of ``sae`` 8.0 s,
+the rest of the read 1.3 s and the offset search 0.3 s. A transient of 1 ps alone, which is the
+operating point with the devices' set-up, took 2.5 s, and the read's transient points cost
+5.7 ms of device load a Newton iteration (1,010 iterations for 322 points).
 
 Edge wiring from cells extracted alone
 --------------------------------------
