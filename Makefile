@@ -78,8 +78,8 @@ edge-wiring: layout
 		$(patsubst %,$(BUILD)/edge-wiring/%.spice,$(EDGE_CELLS))
 
 # glibc's malloc asks for transparent huge pages: ngspice's device and matrix data of a
-# whole-macro deck (about 3 GB) then take far fewer TLB misses, about 17 % off a run, with
-# byte-identical waveforms (doc/failures.rst, the two-core budget). Older glibc ignores it.
+# whole-macro deck (about 3 GB) then take far fewer TLB misses, 13 % off a pattern run on two cores,
+# with byte-identical waveforms (design failures, the two-core levers). Older glibc ignores it.
 GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 export GLIBC_TUNABLES
 

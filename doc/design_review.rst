@@ -478,7 +478,8 @@ drawn core has its shields, and the rest stands open in ``signoff/pending``.
      - The reference is centred in current, not in rate, so RBLREF falls at 0.44 of a
        conducting bitline's rate and the read-1 margin trails the read-0 one.
      - serious
-     - Not fixed. The sense bench of e4a88f7 gives a read-1 over read-0 differential of 0.70 at
+     - Not fixed. The sense bench of the clean-clone CI of e4a88f7 (schematic, extracted leaf
+       cells) gives a read-1 over read-0 differential of 0.70 at
        ss_cold, 1.35 V and 0.85 to 0.92 elsewhere.
      - ``reference_rate_centring`` in ``signoff/pending``
    * - R31
@@ -508,7 +509,7 @@ drawn core has its shields, and the rest stands open in ``signoff/pending``.
        RBLREF's capacitance over an RBL's moves from 1.06 at 1.8 V to 1.15 at 1.4 V.
      - serious for the new row
      - Not fixed. Taking RBLREF's drop as the read-1 differential over the sum of both, the
-       mean differentials of e4a88f7 put it at 0.41 (ss_cold) and 0.46 (ff_hot) of a read-0
+       mean differentials of the e4a88f7 CI (schematic) put it at 0.41 (ss_cold) and 0.46 (ff_hot) of a read-0
        bitline's drop at 1.35 V, so a low-voltage reference between 1.12 and 1.16 times faster
        would bring both low-voltage corners within 0.85 to 1.15.
      - ``reference_rate_centring`` in ``signoff/pending``

@@ -125,7 +125,8 @@ The whole-macro, sense, hold and write benches simulate the three leaf cells as 
 this layout (capacitance only). `spice/core.sp` keeps as capacitors only what the leaf cells do
 not carry: each bitline's run through the dummy row to the array edge and the coupling between
 neighbouring cells. Those values are estimates from the core as drawn before its read bitline
-shields (4 fF a bitline, 2 fF on RBLREF), and the shielded core less its cells carries more:
+shields (4 fF a bitline, 2 fF on RBLREF), and the shielded core less its cells carries more
+(extracted core and cells, summed by `layout/edge_wiring.py` on this layout):
 about 7.6 fF a read bitline, 10.4 fF on RBLREF and 6.1 fF on RBLREP. `make edge-wiring` extracts
 the core and its cells and writes that section from the difference, but it stops today, because a
 cell extracted alone sends to VSS field that ends on the neighbouring line in the array (WBLB to
